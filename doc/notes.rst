@@ -1,0 +1,170 @@
+Design notes
+============
+
+Each entry is a failure met while the converter was designed, with its cause
+and the fix adopted. Figures name the run that gave them.
+
+Whole-converter operating point
+-------------------------------
+
+Failure
+   The transient operating point of the whole converter, with every supply at
+   its final value, failed in ngspice ("timestep too small", then "The
+   operating point could not be simulated successfully"), after more than two
+   minutes of gmin and source stepping.
+
+Cause
+   Thousands of floating switched-capacitor and bootstrap nodes, latches and
+   the SC CMFB have no unique DC solution with the clocks frozen.
+
+Fix
+   The converter testbench ramps the supply, references and bias together
+   from zero in 4 ns. The operating point at zero is found at once, and the
+   first three conversions are discarded while the circuit settles.
+
+Simulation time of the whole converter
+--------------------------------------
+
+Failure
+   A 300 ns run of the whole converter at tt (with a behavioural stand-in for
+   the ladder) took 398 s of one core, about 66 s a 50 ns conversion, against
+   a floor of 20 s in the plan. ngspice reported 12,056 iterations at 33 ms
+   each, 3,226 timepoints, 579 of them rejected.
+
+Cause
+   About 2,500 MOS devices, well over the 2,000 of the plan: 21 bootstrap
+   drivers of 10 MOS in every MDAC and 110 MOS in every stage decoder.
+
+Fix
+   None yet. The ``convert`` bench was cut to 42 periods (12 normal
+   conversions and 14 in calibration), and runs with reltol = 1e-3, which
+   keeps node errors near 0.6 mV, well inside its 24 LSB row. Slimmer
+   decoders and bootstrap drivers are the next step.
+
+Bias still settling when the clock starts
+-----------------------------------------
+
+Failure
+   In a whole-converter run at tt that started the clock 5 ns after the
+   supply ramp, every stage residue stayed within a few mV of zero, so stages
+   2 to 6 decided on noise. At 150 ns, vbp was still falling from 0.85 V,
+   vcp from 0.76 V, and vcn sat at 0.2 V with the NMOS cascodes off.
+
+Cause
+   The bias branches carry 5 uA each and load six OTAs, so the bias nodes
+   settle over microseconds after power-up.
+
+Fix
+   The converter testbench holds the clock low for 2 us after the supply ramp,
+   as a system would before it starts converting. The held part costs few time
+   steps because nothing switches.
+
+Bootstrap drivers on bias nodes
+-------------------------------
+
+Failure
+   With the CMFB reset switch and the top-plate reset switches bootstrapped,
+   vbp fell from 0.76 V to 0.52 V in a stage-1 run at tt.
+
+Cause
+   Each switch_bootstrap driver charges its boost capacitor bottom plate from
+   its vin pin at every turn-on, about 0.3 pF times vin. A bias node with a few
+   microamperes cannot supply that charge every period.
+
+Fix
+   The top-plate reset switches to vcmi are driven directly by pse (vcmi is at
+   most 0.40 V, where a 10/0.13 um NMOS measured 471 ohm at ss_cold), and vcmi
+   is decoupled with 3 pF. The CMFB switch to vbp takes its gate from the
+   driver of the output reset switches, so no driver draws from vbp.
+
+Common-mode feedback without loop gain
+--------------------------------------
+
+Failure
+   The ``settle`` bench gave 0.513 % at tt and 9.53 % at ss_hot against the
+   0.1 % row, with the output common mode at 0.82 to 0.84 V in amplification.
+
+Cause
+   The CMFB output took its DC from vbp through a 20 kohm resistor, and one
+   75 fF sense capacitor a side was swamped by about 2 pF of PMOS load gates,
+   so the common-mode loop gain never reached unity.
+
+Fix
+   A switched-capacitor CMFB: the sense capacitors are three units a side and
+   are reset to vcm - vbp during sampling, while the outputs sit on vcm. The
+   ``settle`` bench then gave 0.021 % at tt with the output common mode at
+   0.643 V.
+
+Flash thresholds pulled toward zero
+-----------------------------------
+
+Failure
+   On a plain rppd ladder, the ``flash`` bench at tt found thresholds off by
+   more than 12 mV toward zero for abs(j) >= 2, against a few mV.
+
+Cause
+   At each strobe, the fifteen comparators draw charge from their taps and
+   from the shared input. A bare tap dipped by over 100 mV.
+
+Fix
+   Each tap carries 1 pF of MIM inside flash4. The remaining error comes from
+   the input kick through the source impedance and stays open. Referred to the
+   converter input, 20 mV at the flash is about 0.4 LSB.
+
+Latch keepers too strong
+------------------------
+
+Failure
+   The ladder's level latch never updated, and the decoder's pn master latch
+   froze.
+
+Cause
+   Keepers of minimum length overpowered the transmission gates and the
+   series PMOS that write the latch.
+
+Fix
+   Keepers of 1 um (ladder) and 1.5 um (decoder) length.
+
+Clock gap spread over corners
+-----------------------------
+
+Failure
+   Gate delays spread about 2.4 times between ff_cold and ss_hot, nearly the
+   whole 1 to 2.5 ns window of the non-overlap gap.
+
+Cause
+   A gap set by inverter delays alone scales with the device corner.
+
+Fix
+   An rppd and cap_cmim RC in the non-overlap feedback sets the gap (1.03 ns
+   at ff_cold, 2.11 ns at ss_hot in the ``clock`` bench). The early lead of
+   p1e and p2e still reaches 0.57 ns at both slow corners, above 0.5 ns, and
+   stays open.
+
+Bootstrap driver above VDD
+--------------------------
+
+Failure
+   The ``bootstrap`` bench found up to 1.24 V at tt, 1.20 V at ss_cold (held
+   1.145 V against a 1.08 V supply) and 1.35 V at ff_cold across a gate.
+
+Cause
+   Edge coupling from the enable into inner nodes, a bottom plate that dips
+   below ground at turn-on, and at ss_cold a gate that lags the falling bottom
+   plate at turn-off with vin at 0.8 V.
+
+Fix
+   None yet. The driver stays in the design and the overstress is listed in
+   ``signoff/pending``.
+
+Kit and simulator traps
+-----------------------
+
+* A global ``.param`` named ``wp`` or ``lp`` breaks the kit's MOS subcircuits
+  ("Undefined parameter [l]"). Sizes are written as numbers.
+* A stage with its bootstrap drivers has no operating point (gmin and source
+  stepping fail). ``.option rshunt=1e10`` lets the stage benches start.
+* An rppd segment of 125 ohm needs w = 2 um and l = 0.69 um, because each
+  contact head adds about 35 ohm um over w.
+* The step argument of ``tran`` caps the time step: 20 ps made a 100 ns stage
+  run take minutes. The converter benches give a separate maximum step.
