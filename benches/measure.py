@@ -105,20 +105,19 @@ def settling_error_pct(time, value, start, window, final, step):
 
 
 def phase_margin_deg(frequency, loop_gain):
-    """Phase margin of a loop gain T(f) = -(return ratio), at its first unity crossing.
+    """Phase margin of a loop gain T(f) at its last downward unity crossing.
 
-    loop_gain is complex and positive at low frequency for a stable negative-feedback
-    loop measured as the return ratio.
+    loop_gain is complex, with the phase of a stable negative-feedback loop
+    starting near 0 (or near +90 degrees where a bias hold opens the loop at
+    low frequency). The phase is unwrapped from the lowest frequency.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise ValueError("loop gain below unity at the lowest frequency")
-    index = np.nonzero(magnitude < 1)[0]
-    if index.size == 0:
-        raise ValueError("loop gain never crosses unity")
-    k = index[0]
+    down = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if down.size == 0:
+        raise ValueError("loop gain never crosses unity going down")
+    k = down[-1] + 1
     f0, f1 = math.log(frequency[k - 1]), math.log(frequency[k])
     m0, m1 = math.log(magnitude[k - 1]), math.log(magnitude[k])
     crossing = f0 + (0 - m0) * (f1 - f0) / (m1 - m0)

@@ -107,11 +107,18 @@ def two_pole_loop(gain, first, second, frequency):
     return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
 
 
-def reference_margin(gain, first, second):
+def reference_margin(gain, first, second, hold=None):
     frequency = np.logspace(0, 12, 400001)
     loop = two_pole_loop(gain, first, second, frequency)
-    k = np.argmin(np.abs(np.abs(loop) - 1))
-    return 180 + math.degrees(np.angle(loop[k]))
+    if hold:
+        loop = loop * high_pass(hold, frequency)
+    k = np.nonzero(np.abs(loop) >= 1)[0][-1]
+    return 180 + math.degrees(np.unwrap(np.angle(loop))[k])
+
+
+def high_pass(corner, frequency):
+    s = 2j * np.pi * frequency
+    return s / (s + 2 * np.pi * corner)
 
 
 @pytest.mark.parametrize("second", [50e6, 200e6])
@@ -120,6 +127,14 @@ def test_phase_margin_of_two_poles(second):
     loop = two_pole_loop(1000, 1e5, second, frequency)
     margin = measure.phase_margin_deg(frequency, loop)
     assert margin == pytest.approx(reference_margin(1000, 1e5, second), abs=0.5)
+
+
+def test_phase_margin_with_a_bias_hold():
+    frequency = np.logspace(2, 11, 901)
+    loop = two_pole_loop(1000, 1e5, 50e6, frequency) * high_pass(1e6, frequency)
+    assert abs(loop[0]) < 1
+    margin = measure.phase_margin_deg(frequency, loop)
+    assert margin == pytest.approx(reference_margin(1000, 1e5, 50e6, hold=1e6), abs=0.5)
 
 
 def test_phase_margin_refuses_no_crossing():
