@@ -12,16 +12,17 @@ from benches import measure  # noqa: E402
 INPUT_V = 0.3
 FULL_SCALE_V = 0.8
 INTO_AMPLIFICATION = 22e-9
-EARLY, LATE = 1.97e-6, 2.97e-6
+EARLY, LATE = 1.97e-6, 2.47e-6
 RESIDUE_LIMIT_PCT = 1.5
 FAILED_MV = 999.0
 
 
 def startup_figures(time, positive, negative, reference, phase, vdd):
-    """Common-mode error 1 us after the ramp against 2 us, and the worse residue error.
+    """Common-mode error 1 us after the ramp against 1.5 us, and the worse residue error.
 
     Both points are read 22 ns into the first amplification phase after each
-    time. The common-mode figure is forced to a failing value unless stage 1
+    time; the later one stays clear of the end of the 3 us run at the slow
+    corners, where p2 rises later. The common-mode figure is forced to a failing value unless stage 1
     amplifies the known input correctly at both points, so a stage whose
     outputs only sit at their reset level fails.
     """

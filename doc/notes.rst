@@ -168,3 +168,20 @@ Kit and simulator traps
   contact head adds about 35 ohm um over w.
 * The step argument of ``tran`` caps the time step: 20 ps made a 100 ns stage
   run take minutes. The converter benches give a separate maximum step.
+
+Start-up reading past the end of the run
+----------------------------------------
+
+Failure
+   In the first whole sign-off run, the ``startup`` bench gave no figure at
+   ss_cold and ss_hot ("sample time outside the record").
+
+Cause
+   The settled point was read 22 ns into the first amplification after
+   2.97 us. At the slow corners p2 rises later, so that point fell beyond the
+   3 us run.
+
+Fix
+   The settled point is read after 2.47 us. Computed from the same runs'
+   waveforms, the row then holds at every corner, with a common-mode error
+   of at most 0.003 mV and a residue error of at most 0.43 % (ss_hot).
