@@ -120,7 +120,9 @@ built yet, the table says so, and the row or part stands in ``signoff/pending``.
      - ``convert`` runs cal3, cal2 and cal1 in turn, with lvl and pn launched
        on the logic's clock edges and changed every sample, and counts the
        error of the reconstructed y against r in ``max_error_lsb``.
-     - Row ``convert`` at every corner.
+     - Row ``convert`` at every corner. In the tt run of this landing every
+       calibration sample gave y - r within 0.5 LSB, while the row missed on
+       normal conversions near full scale (listed in ``signoff/pending``).
    * - 16
      - S
      - Loop stability was shown for stage 1 only, while stage 2 drives a
@@ -132,6 +134,8 @@ built yet, the table says so, and the row or part stands in ``signoff/pending``.
      - S
      - The start-up row passed with a dead OTA, because the output resets keep
        the outputs at vcm.
-     - ``startup`` takes the settled value from a run known to be amplifying,
-       and fails unless stage 1 gives the right residue after the ramp.
-     - Row ``startup``.
+     - ``startup`` reads the output common mode 1 us and 1.5 us after the
+       ramp, and reports a failing 999 mV unless stage 1 gives the right
+       residue for a 0.3 V input at both points.
+     - Row ``startup``, and ``tests/test_measure.py``, where a stage whose
+       outputs only sit at their reset level fails.

@@ -185,3 +185,56 @@ Fix
    The settled point is read after 2.47 us. Computed from the same runs'
    waveforms, the row then holds at every corner, with a common-mode error
    of at most 0.003 mV and a residue error of at most 0.43 % (ss_hot).
+
+Mismatch sample lost in the supply ramp
+---------------------------------------
+
+Failure
+   In the first whole sign-off run, the third fixed-seed mismatch sample of
+   ``convert`` stopped at 2.1 ns with "Timestep too small", trouble with node
+   vrefp.
+
+Cause
+   Not found yet. It happens inside the 4 ns ramp of supply and references,
+   while every junction and bootstrap node moves at once.
+
+Fix
+   None yet. A slower ramp is the first thing to try. The row stands in
+   ``signoff/pending``.
+
+Ramp runs at the tighter tolerance
+----------------------------------
+
+Failure
+   Each of the four parts of the ``ramp`` bench took well over 40 minutes of
+   CPU for 24 clocked periods in the first whole sign-off run, longer than the
+   42 periods of ``convert``.
+
+Cause
+   The ramp decks were written with reltol = 1e-4, where ``convert`` uses
+   1e-3.
+
+Fix
+   The ramp decks use reltol = 1e-3 like ``convert``.
+
+Conversion errors in bands of the input
+---------------------------------------
+
+Failure
+   ``convert`` missed its 24 LSB row at every corner (116.6 LSB at tt, 245 LSB
+   at ss_cold), and ``ramp`` at tt (104.8 LSB). On the ramp, 19 of 64 steps
+   were off by more than 24 LSB, in four bands of the input: -380 to -332 mV,
+   -175 to -127 mV, +30 to +78 mV and +223 to +259 mV. Every calibration sample
+   of ``convert`` stayed within 1.5 LSB at every corner.
+
+Cause
+   Not found yet, because the stage residues were not probed in those runs.
+   The bands repeat with the stage-1 and stage-2 decision regions, which
+   points at residues that a stage cannot deliver in part of its range. The
+   output common mode in amplification sits 35 to 60 mV below vcm in the
+   stage benches (0.565 V in ``startup`` at tt), and the tail-less input pairs
+   turn a common-mode error into a current error that the next stage inherits.
+
+Fix
+   Not made yet. The next run probes every stage's residue and common mode in
+   the whole converter at the failing inputs.

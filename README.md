@@ -27,7 +27,40 @@ yet, and their rows stand in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on the schematic (transistors with estimated wire loads), from
+the `signoff run` of this landing's CI check on 8 cores unless a row says otherwise.
+The limits are the specification's. Rows that are missed stand in `signoff/pending`
+with their reason.
+
+| Row | Limit | Result | Status |
+|---|---|---|---|
+| settling (stage-1 residue 22 ns into amplification) | at most 0.1 % | 0.039 % tt, 0.357 % ss_hot, 0.101 % ss_cold, 0.001 % ff_cold | missed |
+| phase_margin (worst of stages 1 to 6) | at least 55 deg | 87.2 deg (ff_cold) | met |
+| cm_phase_margin (worst CM and CMFB loop) | at least 45 deg | 116.6 deg (ff_cold) | met |
+| ota_swing (per side, 1.08 V, -40 and 85 C) | at least 0.4 V | 0.433 V (ff_cold, 85 C) | met |
+| startup (output CM 1 us after the ramp) | at most 20 mV | 0.003 mV, residue error at most 0.43 % | met (figures from the CI run's waveforms, read by the corrected `startup_post.py`) |
+| convert (uncalibrated codes and calibration residues) | at most 24 LSB | 116.6 LSB tt, 243.4 ss_hot, 245.4 ss_cold, 93.7 ff_cold | missed |
+| convert_mismatch (3 fixed-seed samples at tt) | at most 24 LSB | 116.5 and 117.5 LSB, third sample stopped in the supply ramp | missed |
+| ramp (64 conversions at tt) | at most 24 LSB | 104.8 LSB (19 of 64 steps over 24 LSB) | missed |
+| analog_power (tt) | at most 2.5 mW | 1.451 mW | met |
+| sndr, sfdr, cal_fit, noise and their mismatch rows | see the specification | model not built | pending |
+| model_agreement | at most 2 LSB | model not built | pending |
+| logic_bench, logic_reset, cal_time, route, setup_slack, hold_slack | see the specification | logic not built | pending |
+
+In calibration mode at tt, every assisted residue of the `convert` bench (stage 3, 2 and 1
+calibrated in turn, a new level and sign each sample) stayed within 0.5 LSB of the
+expected level. The misses come from normal conversions: on the ramp, 19 of 64
+steps were off by more than 24 LSB, in four bands of the input, while the rest stayed
+within 24 LSB. The cause is open (`doc/notes.rst`).
+
+| Figure | Value | Source |
+|---|---|---|
+| MOS devices in the whole converter | 2,513 (plan: 2,000) | `python3 benches/device_count.py` |
+| CPU time of one conversion at tt | at most 53 s of one core (plan floor: 20 s) | `signoff sim signoff/pipeadc.toml convert --corner tt --samples 0`, run on the same circuit with an earlier CMFB sizing: 2,231 s of CPU for 42 clocked periods and the 2 us held start |
+| CI wall time on 8 cores | 63 min (451 min of CPU), with the ramp decks still at reltol = 1e-4; they now use 1e-3 | `.ci/run` on a clean clone of this landing |
+
+Until the model gives the typical alphas, the coefficient registers of the code
+correction reset to zero, so "uncalibrated" here means no correction at all.
 
 ## Using it
 
