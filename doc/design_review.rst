@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the converter was reviewed against the specification before design
-work began, by reviewers who had no part in it and worked concrete cases through
-it. A second review of the same plan added cases 15 to 17. The table keeps each
+The plan of the converter was reviewed by reading, against the specification,
+before design work began. A second review of the same plan, also by reading, added
+cases 15 to 17, which were then run on the circuits of the first cut. The table keeps each
 failing case, its severity (S serious, M minor), the fix adopted in the plan, and
 the test or run that covers it in this project. Where that test or run is not
 built yet, the table says so, and the row or part stands in ``signoff/pending``.

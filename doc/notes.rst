@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the converter was designed, with its cause
-and the fix adopted. Figures name the run that gave them.
+and the fix adopted. Every figure is from a schematic simulation (transistors
+with estimated wire loads): either the block bench named in the entry, run at
+the corner given, or the sign-off run of this landing.
 
 Whole-converter operating point
 -------------------------------
@@ -91,9 +93,9 @@ Cause
 
 Fix
    A switched-capacitor CMFB: the sense capacitors are three units a side and
-   are reset to vcm - vbp during sampling, while the outputs sit on vcm. The
-   ``settle`` bench then gave 0.021 % at tt with the output common mode at
-   0.643 V.
+   are reset to vcm - vbp during sampling, while the outputs sit on vcm. In
+   the sign-off run of this landing, ``settle`` gave 0.039 % at tt, but still
+   0.357 % at ss_hot and 0.101 % at ss_cold, so the row stays open.
 
 Flash thresholds pulled toward zero
 -----------------------------------
