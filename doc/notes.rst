@@ -240,3 +240,18 @@ Cause
 Fix
    Not made yet. The next run probes every stage's residue and common mode in
    the whole converter at the failing inputs.
+
+Start-up figure read as a missing unit
+--------------------------------------
+
+Failure
+   After the reading time was fixed, ``signoff sim`` at ss_hot refused the
+   start-up figure of 0.003 mV as one that "seems not to be printed in mV".
+
+Cause
+   The output common mode settles to within microvolts between the two
+   readings, so the true figure is a few thousandths of a millivolt.
+
+Fix
+   The ``startup`` bench declares ``cm_error_mv`` with ``as_printed``. The
+   row is then met at ss_hot (0.003 mV).
