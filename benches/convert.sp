@@ -10,9 +10,6 @@ convert: whole converter on DC inputs and in calibration mode
 
 .include benches/converter_bench.inc
 
-* reltol of 1e-3 keeps node errors near 0.6 mV, far inside the 24 LSB row
-.options method=gear reltol=1e-3
-
 * input
 vinp inp_src 0 pwl(0n 0.6 2134.95n 0.6000 2135.05n 0.4050 2184.95n 0.4050 2185.05n 0.4650 2234.95n 0.4650
 + 2235.05n 0.5490 2284.95n 0.5490 2285.05n 0.5510 2334.95n 0.5510 2335.05n 0.5800 2384.95n 0.5800

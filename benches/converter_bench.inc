@@ -4,6 +4,9 @@
 .include cells/flash4.sp
 .include cells/adc.sp
 
+* reltol of 1e-3 keeps node errors near 0.6 mV, far inside the 24 LSB rows
+.options method=gear reltol=1e-3
+
 * supplies and references, ramped together in 4 ns
 * The ramp starts every run from an all-zero operating point, which ngspice finds
 * at once, where a full-supply operating point of the whole converter failed.

@@ -57,7 +57,6 @@ def write_deck(folder, part, values, header, netlist):
              f".include {header}",
              f".include {netlist}",
              ".include benches/converter_bench.inc",
-             ".options method=gear reltol=1e-3",
              "vinp inp_src 0 pwl(" + " ".join(points["p"]) + ")",
              "vinn inn_src 0 pwl(" + " ".join(points["n"]) + ")"]
     for name in ("cal1", "cal2", "cal3", "lvl0", "lvl1", "pn"):

@@ -21,10 +21,10 @@ def startup_figures(time, positive, negative, reference, phase, vdd):
     """Common-mode error 1 us after the ramp against 1.5 us, and the worse residue error.
 
     Both points are read 22 ns into the first amplification phase after each
-    time; the later one stays clear of the end of the 3 us run at the slow
-    corners, where p2 rises later. The common-mode figure is forced to a failing value unless stage 1
-    amplifies the known input correctly at both points, so a stage whose
-    outputs only sit at their reset level fails.
+    time. The later one stays clear of the end of the 3 us run at the slow
+    corners, where p2 rises later. The common-mode figure is forced to a
+    failing value unless stage 1 amplifies the known input correctly at both
+    points, so a stage whose outputs only sit at their reset level fails.
     """
     edges = measure.crossings(time, phase, vdd / 2, rising=True)
     points = []
