@@ -6,7 +6,7 @@
 
 * clocks, bias and references
 xclock clk p1 p1b p2 p2b p1e p1eb p2e p2eb s1 s2 vdd vss clock_generator
-xbias ibias vtail vcn vcp vbp vcmi vdd vss bias
+xbias ibias vtail vcn vcp vbp vcmi vcm vdd vss bias
 xladder vrefp vrefn t2 t4 t6 t8 t10 t12 t14 t16 t18 t20 t22 t24 t26 t28 t30 vlp vln lvl0 lvl1 cal1 cal2 cal3 p1 p1b p2 p2b vdd vss ladder
 
 * reference decoupling

@@ -6,10 +6,13 @@
 xm0 tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 200 uA peak into four inputs
 
 * input pairs
-xm1 da inp tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2 a device, 5.5 mV sigma offset for four
-xm2 da refn tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xm1
-xm3 db inn tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xm1
-xm4 db refp tail vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xm1
+* Small inputs, because fifteen strobes at once kicked stage 6's outputs down by
+* 250 mV in common mode and moved every threshold with it. At 0.2 um2 the kick
+* is about 80 mV and the offset about 12 mV sigma for four, a quarter of a step.
+xm1 da inp tail vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm2 da refn tail vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xm1
+xm3 db inn tail vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xm1
+xm4 db refp tail vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xm1
 
 * regenerative latch
 xm5 outa outb da vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer for matching, gain of the inputs divides its offset
@@ -28,6 +31,7 @@ xm12 qb outb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xm13 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds q low, weaker than xm11
 xm14 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds qb low, weaker than xm12
 xm15 q qb vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeps q high between decisions
+xm16 qb q vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ keeps qb high while q is low, matches xm15
 
 * wire loads
 xcw1 outa vss cparasitic c=1f

@@ -96,23 +96,27 @@ xd3nb en3 sa0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u
 xd3pa d3m sa1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; one enable at a time
 xd3pb en3 sa0 d3m vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u  ; one enable at a time
 
+* enable complements for the PMOS switches
+xi0n en0b en0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xi0p en0b en0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xi1n en1b en1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xi1p en1b en1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xi2n en2b en2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xi2p en2b en2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xi3n en3b en3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xi3p en3b en3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+
 * level switches, taps (k, 32 - k) for k = 20, 24, 28, 32
-xbp0 t20 gp0 en0 vdd vss switch_bootstrap
-xbn0 t12 gn0 en0 vdd vss switch_bootstrap
-xsp0 vlp gp0 t20 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u  ; about 150 ohm on, 0.6 pF bus in 4 ns
-xsn0 vln gn0 t12 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u  ; about 150 ohm on, 0.6 pF bus in 4 ns
-xbp1 t24 gp1 en1 vdd vss switch_bootstrap
-xbn1 t8 gn1 en1 vdd vss switch_bootstrap
-xsp1 vlp gp1 t24 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u  ; about 150 ohm on, 0.6 pF bus in 4 ns
-xsn1 vln gn1 t8 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u  ; about 150 ohm on, 0.6 pF bus in 4 ns
-xbp2 t28 gp2 en2 vdd vss switch_bootstrap
-xbn2 t4 gn2 en2 vdd vss switch_bootstrap
-xsp2 vlp gp2 t28 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u  ; about 150 ohm on, 0.6 pF bus in 4 ns
-xsn2 vln gn2 t4 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u  ; about 150 ohm on, 0.6 pF bus in 4 ns
-xbp3 vrefp gp3 en3 vdd vss switch_bootstrap
-xbn3 vrefn gn3 en3 vdd vss switch_bootstrap
-xsp3 vlp gp3 vrefp vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u  ; about 150 ohm on, 0.6 pF bus in 4 ns
-xsn3 vln gn3 vrefn vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u  ; about 150 ohm on, 0.6 pF bus in 4 ns
+* PMOS on the upper taps (0.65 to 0.8 V) and NMOS on the lower ones (0.4 to
+* 0.55 V), each conducting at least 0.36 mS at ss_cold.
+xsp0 vlp en0b t20 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=20.58u pd=20.58u
+xsn0 vln en0 t12 vss sg13_lv_nmos w=30u l=0.13u ng=3 as=8.7p ad=8.7p ps=30.58u pd=30.58u
+xsp1 vlp en1b t24 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=20.58u pd=20.58u
+xsn1 vln en1 t8 vss sg13_lv_nmos w=30u l=0.13u ng=3 as=8.7p ad=8.7p ps=30.58u pd=30.58u
+xsp2 vlp en2b t28 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=20.58u pd=20.58u
+xsn2 vln en2 t4 vss sg13_lv_nmos w=30u l=0.13u ng=3 as=8.7p ad=8.7p ps=30.58u pd=30.58u
+xsp3 vlp en3b vrefp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=20.58u pd=20.58u
+xsn3 vln en3 vrefn vss sg13_lv_nmos w=30u l=0.13u ng=3 as=8.7p ad=8.7p ps=30.58u pd=30.58u
 
 * wiring
 xcw1 vlp vss cparasitic c=20f

@@ -1,97 +1,99 @@
 * Middle MDAC, stage 3
 .subckt mdac_middle vinp vinn otap otan cfp cfn cmo cmc vrefp vrefn vcm vcmi vlp vln
-+ vbp vtail vcn vcp ps psb pse pseb pa pab sin ahi alo amid alvp alvn bmid blvp blvn vdd vss
++ vbp vtail vcn vcp ps psb pse pseb pa pab sin ahi ahib alo alob amid alvp alvpb alvn alvnb bmid blvp blvpb blvn blvnb vdd vss
 
 * amplifier, tp holds the vinp charge and drives the inverting input
-xota tn tp otap otan cmc vtail vcn vcp vdd vss ota_middle
+xota tn tp otap otan cmc vbp vcn vcp vdd vss ota_middle
 
-* sampling capacitors, 3 units a half, top plate on PLUS
-xcap1 tp bap cap_cmim w=7.02u l=7.02u  $ unit 75 fF
+* sampling capacitors, 3 units of 75 fF a half, top plate on PLUS
+xcap1 tp bap cap_cmim w=7.02u l=7.02u
 xcap2 tp bap cap_cmim w=7.02u l=7.02u
 xcap3 tp bap cap_cmim w=7.02u l=7.02u
-xcbp1 tp bbp cap_cmim w=7.02u l=7.02u  $ unit 75 fF
+xcbp1 tp bbp cap_cmim w=7.02u l=7.02u
 xcbp2 tp bbp cap_cmim w=7.02u l=7.02u
 xcbp3 tp bbp cap_cmim w=7.02u l=7.02u
-xcan1 tn ban cap_cmim w=7.02u l=7.02u  $ unit 75 fF
+xcan1 tn ban cap_cmim w=7.02u l=7.02u
 xcan2 tn ban cap_cmim w=7.02u l=7.02u
 xcan3 tn ban cap_cmim w=7.02u l=7.02u
-xcbn1 tn bbn cap_cmim w=7.02u l=7.02u  $ unit 75 fF
+xcbn1 tn bbn cap_cmim w=7.02u l=7.02u
 xcbn2 tn bbn cap_cmim w=7.02u l=7.02u
 xcbn3 tn bbn cap_cmim w=7.02u l=7.02u
 
-* feedback capacitors, 3 units, gain of two
-xcfp1 tp cfp cap_cmim w=7.02u l=7.02u  $ Cf = Cs/2
+* feedback capacitors, Cf = Cs/2
+xcfp1 tp cfp cap_cmim w=7.02u l=7.02u
 xcfp2 tp cfp cap_cmim w=7.02u l=7.02u
 xcfp3 tp cfp cap_cmim w=7.02u l=7.02u
-xcfn1 tn cfn cap_cmim w=7.02u l=7.02u  $ Cf = Cs/2
+xcfn1 tn cfn cap_cmim w=7.02u l=7.02u
 xcfn2 tn cfn cap_cmim w=7.02u l=7.02u
 xcfn3 tn cfn cap_cmim w=7.02u l=7.02u
 
 * input sampling, one driver a side
 xbsp vinp gsp sin vdd vss switch_bootstrap
 xbsn vinn gsn sin vdd vss switch_bootstrap
-xmsap bap gsp vinp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ tau near 60 ps on half a
-xmsbp bbp gsp vinp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ matches xmsap
-xmsan ban gsn vinn vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ matches xmsap
-xmsbn bbn gsn vinn vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ matches xmsap
+xmsap bap gsp vinp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmsbp bbp gsp vinp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmsan ban gsn vinn vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmsbn bbn gsn vinn vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
 
-* top plates to vcmi on the early phase
-* These gates take pse itself, not a bootstrap driver, because a driver draws
-* its boost charge from vin and would pull the high-impedance vcmi down.
-xmtp tp pse vcmi vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ vcmi is at most 0.4 V, gate at vdd
-xmtn tn pse vcmi vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ matches xmtp
+* top plates to vcmi on the early phase, 0.3 ns with the whole top plate at ss_cold
+xmtp tp pse vcmi vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.48p ad=3.48p ps=12.58u pd=12.58u
+xmtn tn pse vcmi vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.48p ad=3.48p ps=12.58u pd=12.58u
+* Half-size dummies on pseb take back the channel charge that the reset
+* switches leave on the top plates, because that charge lifts the output
+* common mode by the top-plate to Cf ratio.
+xmdp tp pseb tp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmdn tn pseb tn vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
 
 * outputs to vcm
 xbps vcm gps ps vdd vss switch_bootstrap
-xmop otap gps vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ resets the load within the phase
-xmon otan gps vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ matches xmop
+xmop otap gps vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmon otan gps vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
 
-* common-mode feedback, sense capacitors reset to vbp
-* xmcm takes its gate from the output reset driver, because a driver of its own
-* would draw its boost charge from vbp. gps reaches about vcm + 0.88 vdd, so Vgs
-* stays below vdd while vbp is above 0.47 V.
-* xckick lifts cmo by about 20 mV when pa rises, because ota_middle needs cmc
-* above vbp to hold its outputs at vcm.
-xmcm cmo gps vbp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ moves little charge once settled
-xckick cmo pa cap_cmim w=3.9u l=3.9u  $ 23 fF
-xccp1 otap cmo cap_cmim w=7.02u l=7.02u  $ 2 units a side, k near 0.25 against 0.9 pF of load gates
-xccp2 otap cmo cap_cmim w=7.02u l=7.02u
-xccn1 otan cmo cap_cmim w=7.02u l=7.02u
-xccn2 otan cmo cap_cmim w=7.02u l=7.02u
-
-* half a DAC
-xbahp vrefp gahp ahi vdd vss switch_bootstrap
-xbahn vrefn gahn ahi vdd vss switch_bootstrap
-xmahp bap gahp vrefp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ bottom plate well under tau
-xmahn ban gahn vrefn vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xbalp vrefn galp alo vdd vss switch_bootstrap
-xbaln vrefp galn alo vdd vss switch_bootstrap
-xmalp bap galp vrefn vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xmaln ban galn vrefp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xbavpp vlp gavpp alvp vdd vss switch_bootstrap
-xbavpn vln gavpn alvp vdd vss switch_bootstrap
-xmavpp bap gavpp vlp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xmavpn ban gavpn vln vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xbavnp vln gavnp alvn vdd vss switch_bootstrap
-xbavnn vlp gavnn alvn vdd vss switch_bootstrap
-xmavnp bap gavnp vln vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xmavnn ban gavnn vlp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
+* half a, references on plain switches
+xmahp bap ahib vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmahn ban ahi vrefn vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmalp bap alo vrefn vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmaln ban alob vrefp vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
 xbam vcm gam amid vdd vss switch_bootstrap
-xmamp bap gam vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xmamn ban gam vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
+xmamp bap gam vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmamn ban gam vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
 
-* half b DAC
-xbbvpp vlp gbvpp blvp vdd vss switch_bootstrap
-xbbvpn vln gbvpn blvp vdd vss switch_bootstrap
-xmbvpp bbp gbvpp vlp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xmbvpn bbn gbvpn vln vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xbbvnp vln gbvnp blvn vdd vss switch_bootstrap
-xbbvnn vlp gbvnn blvn vdd vss switch_bootstrap
-xmbvnp bbp gbvnp vln vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xmbvnn bbn gbvnn vlp vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
+* half a, level bus, NMOS on vln and PMOS on vlp for 1 ns with the half at ss_cold
+xmavpp bap alvpb vlp vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=12.58u pd=12.58u
+xmavpn ban alvp vln vss sg13_lv_nmos w=18u l=0.13u ng=2 as=5.22p ad=5.22p ps=18.58u pd=18.58u
+xmavnp bap alvn vln vss sg13_lv_nmos w=18u l=0.13u ng=2 as=5.22p ad=5.22p ps=18.58u pd=18.58u
+xmavnn ban alvnb vlp vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=12.58u pd=12.58u
+
+* half b
 xbbm vcm gbm bmid vdd vss switch_bootstrap
-xmbmp bbp gbm vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
-xmbmn bbn gbm vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u  $ same as xmahp
+xmbmp bbp gbm vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmbmn bbn gbm vcm vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=6.58u pd=6.58u
+xmbvpp bbp blvpb vlp vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=12.58u pd=12.58u
+xmbvpn bbn blvp vln vss sg13_lv_nmos w=18u l=0.13u ng=2 as=5.22p ad=5.22p ps=18.58u pd=18.58u
+xmbvnp bbp blvn vln vss sg13_lv_nmos w=18u l=0.13u ng=2 as=5.22p ad=5.22p ps=18.58u pd=18.58u
+xmbvnn bbn blvnb vlp vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=3.48p ad=3.48p ps=12.58u pd=12.58u
+
+* common-mode sense, one unit a side
+* cms is reset to vcm through the output reset driver while the outputs
+* themselves are reset to vcm, so the sense capacitors hold exactly zero and cms
+* follows the output common mode while amplifying. Refresh capacitors charged
+* to zero would do the same with an offset of their switches' charge.
+xccp otap cms cap_cmim w=7.02u l=7.02u
+xccn otan cms cap_cmim w=7.02u l=7.02u
+xmcs cms gps vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u  $ leaves about 3 mV on cms
+
+* error amplifier, cms against vcm, integrates onto the load gates
+* It sees no error while the outputs are reset, so cmc holds its value from one
+* amplification phase to the next. The source resistor sets its transconductance
+* near 16 uS, so about half of the error is removed a period against the control
+* gates of this stage, and keeps it linear over the whole error range.
+xe1 ed cms es1 vss sg13_lv_nmos w=8u l=1u ng=1 as=1.92p ad=1.92p ps=8.5u pd=8.5u  $ weak inversion, 1.4 mV sigma offset, gate small against Cc
+xe2 cmo vcm es2 vss sg13_lv_nmos w=8u l=1u ng=1 as=1.92p ad=1.92p ps=8.5u pd=8.5u
+xer es1 es2 vss rhigh w=0.5u l=35u  $ about 110 kohm
+xe3 ed ed vdd vdd sg13_lv_pmos w=16.8u l=1.2u ng=1 as=4.03p ad=4.03p ps=17.3u pd=17.3u  $ load density, rests near vbp
+xe4 cmo ed vdd vdd sg13_lv_pmos w=16.8u l=1.2u ng=1 as=4.03p ad=4.03p ps=17.3u pd=17.3u
+xe5 es1 vtail vss vss sg13_lv_nmos w=4u l=4u ng=1 as=0.96p ad=0.96p ps=4.5u pd=4.5u  $ 5 uA a side, large for matching
+xe6 es2 vtail vss vss sg13_lv_nmos w=4u l=4u ng=1 as=0.96p ad=0.96p ps=4.5u pd=4.5u
 
 * wire loads
 xcw1 tp vss cparasitic c=12f
@@ -102,5 +104,5 @@ xcw5 ban vss cparasitic c=15f
 xcw6 bbn vss cparasitic c=15f
 xcw7 otap vss cparasitic c=15f
 xcw8 otan vss cparasitic c=15f
-xcw9 cmo vss cparasitic c=2f
+xcw9 cms vss cparasitic c=3f
 .ends mdac_middle

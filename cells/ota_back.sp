@@ -1,21 +1,25 @@
 * Back telescopic OTA
-.subckt ota_back inp inn outp outn cmc vtail vcn vcp vdd vss
+.subckt ota_back inp inn outp outn cmc vbp vcn vcp vdd vss
 
-* input pair, tail-less, so vtail is not used
-xm1 xp inp vss vss sg13_lv_nmos w=13.5u l=0.6u ng=2 as=3.24p ad=3.24p ps=14u pd=14u  $ 26 uA a side at tt, narrow fingers
-xm2 xn inn vss vss sg13_lv_nmos w=13.5u l=0.6u ng=2 as=3.24p ad=3.24p ps=14u pd=14u  $ matches xm1
+* input pair, tail-less
+xm1 xp inp vss vss sg13_lv_nmos w=15u l=0.6u ng=3 as=3.6p ad=3.6p ps=15.5u pd=15.5u  $ 37.5 uA a side at tt, 3 fingers of the vcmi replica
+xm2 xn inn vss vss sg13_lv_nmos w=15u l=0.6u ng=3 as=3.6p ad=3.6p ps=15.5u pd=15.5u
 
 * NMOS cascodes
-xm3 outn vcn xp vss sg13_lv_nmos w=43.2u l=0.6u ng=4 as=10.37p ad=10.37p ps=43.7u pd=43.7u  $ 7.2x bias replica
-xm4 outp vcn xn vss sg13_lv_nmos w=43.2u l=0.6u ng=4 as=10.37p ad=10.37p ps=43.7u pd=43.7u  $ matches xm3
+xm3 outn vcn xp vss sg13_lv_nmos w=48u l=0.6u ng=3 as=11.52p ad=11.52p ps=48.5u pd=48.5u
+xm4 outp vcn xn vss sg13_lv_nmos w=48u l=0.6u ng=3 as=11.52p ad=11.52p ps=48.5u pd=48.5u
 
 * PMOS cascodes
-xm5 outn vcp yn vdd sg13_lv_pmos w=43.2u l=0.4u ng=4 as=10.37p ad=10.37p ps=43.7u pd=43.7u  $ weak inversion, small Vsd at 1.08 V
-xm6 outp vcp yp vdd sg13_lv_pmos w=43.2u l=0.4u ng=4 as=10.37p ad=10.37p ps=43.7u pd=43.7u  $ matches xm5
+xm5 outn vcp yn vdd sg13_lv_pmos w=48u l=0.4u ng=3 as=11.52p ad=11.52p ps=48.5u pd=48.5u  $ weak inversion, small Vsd at 1.08 V
+xm6 outp vcp yp vdd sg13_lv_pmos w=48u l=0.4u ng=3 as=11.52p ad=11.52p ps=48.5u pd=48.5u
 
-* PMOS loads, gates are the common-mode control
-xm7 yn cmc vdd vdd sg13_lv_pmos w=57.6u l=0.6u ng=4 as=13.82p ad=13.82p ps=58.1u pd=58.1u  $ 7.2x bias replica
-xm8 yp cmc vdd vdd sg13_lv_pmos w=57.6u l=0.6u ng=4 as=13.82p ad=13.82p ps=58.1u pd=58.1u  $ matches xm7
+* PMOS loads on the replica bias
+xm7 yn vbp vdd vdd sg13_lv_pmos w=21u l=0.6u ng=1 as=5.04p ad=5.04p ps=21.5u pd=21.5u
+xm8 yp vbp vdd vdd sg13_lv_pmos w=21u l=0.6u ng=1 as=5.04p ad=5.04p ps=21.5u pd=21.5u
+
+* PMOS loads on the common-mode control
+xm9 yn cmc vdd vdd sg13_lv_pmos w=42u l=0.6u ng=2 as=10.08p ad=10.08p ps=42.5u pd=42.5u
+xm10 yp cmc vdd vdd sg13_lv_pmos w=42u l=0.6u ng=2 as=10.08p ad=10.08p ps=42.5u pd=42.5u
 
 * wire loads
 xcw1 outp vss cparasitic c=3f

@@ -1,21 +1,25 @@
 * Front telescopic OTA
-.subckt ota_front inp inn outp outn cmc vtail vcn vcp vdd vss
+.subckt ota_front inp inn outp outn cmc vbp vcn vcp vdd vss
 
-* input pair, tail-less, so vtail is not used
-xm1 xp inp vss vss sg13_lv_nmos w=60u l=0.6u ng=4 as=14.40p ad=14.40p ps=60.5u pd=60.5u  $ 156 uA a side at tt, gm about 2.5 mS
-xm2 xn inn vss vss sg13_lv_nmos w=60u l=0.6u ng=4 as=14.40p ad=14.40p ps=60.5u pd=60.5u  $ matches xm1
+* input pair, tail-less
+xm1 xp inp vss vss sg13_lv_nmos w=80u l=0.6u ng=16 as=19.2p ad=19.2p ps=80.5u pd=80.5u  $ 200 uA a side at tt, 16 fingers of the vcmi replica
+xm2 xn inn vss vss sg13_lv_nmos w=80u l=0.6u ng=16 as=19.2p ad=19.2p ps=80.5u pd=80.5u
 
 * NMOS cascodes
-xm3 outn vcn xp vss sg13_lv_nmos w=192u l=0.6u ng=16 as=46.08p ad=46.08p ps=192.5u pd=192.5u  $ 32x bias replica
-xm4 outp vcn xn vss sg13_lv_nmos w=192u l=0.6u ng=16 as=46.08p ad=46.08p ps=192.5u pd=192.5u  $ matches xm3
+xm3 outn vcn xp vss sg13_lv_nmos w=256u l=0.6u ng=16 as=61.44p ad=61.44p ps=256.5u pd=256.5u
+xm4 outp vcn xn vss sg13_lv_nmos w=256u l=0.6u ng=16 as=61.44p ad=61.44p ps=256.5u pd=256.5u
 
 * PMOS cascodes
-xm5 outn vcp yn vdd sg13_lv_pmos w=192u l=0.4u ng=16 as=46.08p ad=46.08p ps=192.5u pd=192.5u  $ weak inversion, small Vsd at 1.08 V
-xm6 outp vcp yp vdd sg13_lv_pmos w=192u l=0.4u ng=16 as=46.08p ad=46.08p ps=192.5u pd=192.5u  $ matches xm5
+xm5 outn vcp yn vdd sg13_lv_pmos w=256u l=0.4u ng=16 as=61.44p ad=61.44p ps=256.5u pd=256.5u  $ weak inversion, small Vsd at 1.08 V
+xm6 outp vcp yp vdd sg13_lv_pmos w=256u l=0.4u ng=16 as=61.44p ad=61.44p ps=256.5u pd=256.5u
 
-* PMOS loads, gates are the common-mode control
-xm7 yn cmc vdd vdd sg13_lv_pmos w=256u l=0.6u ng=16 as=61.44p ad=61.44p ps=256.5u pd=256.5u  $ 32x bias replica
-xm8 yp cmc vdd vdd sg13_lv_pmos w=256u l=0.6u ng=16 as=61.44p ad=61.44p ps=256.5u pd=256.5u  $ matches xm7
+* PMOS loads on the replica bias
+xm7 yn vbp vdd vdd sg13_lv_pmos w=168u l=0.6u ng=8 as=40.32p ad=40.32p ps=168.5u pd=168.5u
+xm8 yp vbp vdd vdd sg13_lv_pmos w=168u l=0.6u ng=8 as=40.32p ad=40.32p ps=168.5u pd=168.5u
+
+* PMOS loads on the common-mode control
+xm9 yn cmc vdd vdd sg13_lv_pmos w=168u l=0.6u ng=8 as=40.32p ad=40.32p ps=168.5u pd=168.5u
+xm10 yp cmc vdd vdd sg13_lv_pmos w=168u l=0.6u ng=8 as=40.32p ad=40.32p ps=168.5u pd=168.5u
 
 * wire loads
 xcw1 outp vss cparasitic c=10f

@@ -1,21 +1,25 @@
 * Middle telescopic OTA
-.subckt ota_middle inp inn outp outn cmc vtail vcn vcp vdd vss
+.subckt ota_middle inp inn outp outn cmc vbp vcn vcp vdd vss
 
-* input pair, tail-less, so vtail is not used
-xm1 xp inp vss vss sg13_lv_nmos w=27u l=0.6u ng=2 as=6.48p ad=6.48p ps=27.5u pd=27.5u  $ 67 uA a side at tt
-xm2 xn inn vss vss sg13_lv_nmos w=27u l=0.6u ng=2 as=6.48p ad=6.48p ps=27.5u pd=27.5u  $ matches xm1
+* input pair, tail-less
+xm1 xp inp vss vss sg13_lv_nmos w=25u l=0.6u ng=5 as=6p ad=6p ps=25.5u pd=25.5u  $ 62.5 uA a side at tt, 5 fingers of the vcmi replica
+xm2 xn inn vss vss sg13_lv_nmos w=25u l=0.6u ng=5 as=6p ad=6p ps=25.5u pd=25.5u
 
 * NMOS cascodes
-xm3 outn vcn xp vss sg13_lv_nmos w=86.4u l=0.6u ng=8 as=20.74p ad=20.74p ps=86.9u pd=86.9u  $ 14.4x bias replica
-xm4 outp vcn xn vss sg13_lv_nmos w=86.4u l=0.6u ng=8 as=20.74p ad=20.74p ps=86.9u pd=86.9u  $ matches xm3
+xm3 outn vcn xp vss sg13_lv_nmos w=80u l=0.6u ng=5 as=19.2p ad=19.2p ps=80.5u pd=80.5u
+xm4 outp vcn xn vss sg13_lv_nmos w=80u l=0.6u ng=5 as=19.2p ad=19.2p ps=80.5u pd=80.5u
 
 * PMOS cascodes
-xm5 outn vcp yn vdd sg13_lv_pmos w=86.4u l=0.4u ng=8 as=20.74p ad=20.74p ps=86.9u pd=86.9u  $ weak inversion, small Vsd at 1.08 V
-xm6 outp vcp yp vdd sg13_lv_pmos w=86.4u l=0.4u ng=8 as=20.74p ad=20.74p ps=86.9u pd=86.9u  $ matches xm5
+xm5 outn vcp yn vdd sg13_lv_pmos w=80u l=0.4u ng=5 as=19.2p ad=19.2p ps=80.5u pd=80.5u  $ weak inversion, small Vsd at 1.08 V
+xm6 outp vcp yp vdd sg13_lv_pmos w=80u l=0.4u ng=5 as=19.2p ad=19.2p ps=80.5u pd=80.5u
 
-* PMOS loads, gates are the common-mode control
-xm7 yn cmc vdd vdd sg13_lv_pmos w=115.2u l=0.6u ng=8 as=27.65p ad=27.65p ps=115.7u pd=115.7u  $ 14.4x bias replica
-xm8 yp cmc vdd vdd sg13_lv_pmos w=115.2u l=0.6u ng=8 as=27.65p ad=27.65p ps=115.7u pd=115.7u  $ matches xm7
+* PMOS loads on the replica bias
+xm7 yn vbp vdd vdd sg13_lv_pmos w=63u l=0.6u ng=3 as=15.12p ad=15.12p ps=63.5u pd=63.5u
+xm8 yp vbp vdd vdd sg13_lv_pmos w=63u l=0.6u ng=3 as=15.12p ad=15.12p ps=63.5u pd=63.5u
+
+* PMOS loads on the common-mode control
+xm9 yn cmc vdd vdd sg13_lv_pmos w=42u l=0.6u ng=2 as=10.08p ad=10.08p ps=42.5u pd=42.5u
+xm10 yp cmc vdd vdd sg13_lv_pmos w=42u l=0.6u ng=2 as=10.08p ad=10.08p ps=42.5u pd=42.5u
 
 * wire loads
 xcw1 outp vss cparasitic c=7f
