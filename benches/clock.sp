@@ -55,13 +55,17 @@ if gap_b < gap_a
   let gap_min_ns = gap_b
   let gap_max_ns = gap_a
 end
-let early_a = (p1dn - p1edn) * 1e9
-let early_b = (p2dn - p2edn) * 1e9
-let early_min_ns = early_a
-let early_max_ns = early_b
-if early_b < early_a
-  let early_min_ns = early_b
-  let early_max_ns = early_a
+let lead_a = (p1dn - p1edn) * 1e9
+let lead_b = (p2dn - p2edn) * 1e9
+let lead_min_ns = lead_a
+let lead_max_ns = lead_b
+if lead_b < lead_a
+  let lead_min_ns = lead_b
+  let lead_max_ns = lead_a
+end
+let width_min_ns = p1_high_ns
+if p2_high_ns < p1_high_ns
+  let width_min_ns = p2_high_ns
 end
 let rise_skew_ns = (p1eup - p1up) * 1e9
 let s1_after_p1e_ns = (s1up - p1edn) * 1e9
@@ -71,6 +75,6 @@ let edge_p1e_ps = p1erise * 1e12
 let edge_p1ebf_ps = p1ebfall * 1e12
 let edge_s1_ps = s1rise * 1e12
 let power_mw = -ivdd * v(vdd)[0] * 1e3
-print p1_high_ns p2_high_ns gap_min_ns gap_max_ns early_min_ns early_max_ns power_mw
+print lead_min_ns lead_max_ns gap_min_ns gap_max_ns width_min_ns p1_high_ns p2_high_ns power_mw
 print rise_skew_ns s1_after_p1e_ns edge_p1_ps edge_p1f_ps edge_p1e_ps edge_p1ebf_ps edge_s1_ps
 .endc

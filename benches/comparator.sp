@@ -1,4 +1,4 @@
-Comparator decision time, errors and power
+Comparator decision time, thresholds and power
 
 * supplies, one per comparator kind for power
 vdd vdd 0 {vdd}
@@ -6,516 +6,182 @@ vdds vdds 0 {vdd}
 vddf vddf 0 {vdd}
 
 * references through 10 ohm
-vt2 t2s 0 0.425000
-rt2 t2s t2 10
-vt12 t12s 0 0.550000
+vt12 t12s 0 0.55
 rt12 t12s t12 10
-vt16 t16s 0 0.600000
+vt16 t16s 0 0.6
 rt16 t16s t16 10
-vt20 t20s 0 0.650000
+vt20 t20s 0 0.65
 rt20 t20s t20 10
-vt30 t30s 0 0.775000
-rt30 t30s t30 10
 
-* strobe with 100 ps edges through 50 ohm, rising 25 ns into each period
-vclk clks 0 pulse(0 {vdd} 25n 100p 100p 26.9n 50n)
+* strobe with 100 ps edges through 50 ohm, rising at 5 ns and every 10 ns after
+vclk clks 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clks clk 50
 
-* inputs through 25 ohm a side, stepped while the strobe is low
-vpsh shps 0 pwl(0 0.645000 55n 0.645000 56n 0.655000 105n 0.655000 106n 0.645000 155n 0.645000 156n 0.655000 205n 0.655000 206n 0.645000 255n 0.645000 256n 0.650500 305n 0.650500 306n 0.649500 355n 0.649500 356n 0.650500 405n 0.650500 406n 0.649500 455n 0.649500 456n 0.649500 505n 0.649500 506n 0.650500)
-vnsh shns 0 pwl(0 0.555000 55n 0.555000 56n 0.545000 105n 0.545000 106n 0.555000 155n 0.555000 156n 0.545000 205n 0.545000 206n 0.555000 255n 0.555000 256n 0.549500 305n 0.549500 306n 0.550500 355n 0.550500 356n 0.549500 405n 0.549500 406n 0.550500 455n 0.550500 456n 0.550500 505n 0.550500 506n 0.549500)
-rpsh shps shp 25
-rnsh shns shn 25
-vpsl slps 0 pwl(0 0.545000 55n 0.545000 56n 0.555000 105n 0.555000 106n 0.545000 155n 0.545000 156n 0.555000 205n 0.555000 206n 0.545000 255n 0.545000 256n 0.550500 305n 0.550500 306n 0.549500 355n 0.549500 356n 0.550500 405n 0.550500 406n 0.549500 455n 0.549500 456n 0.549500 505n 0.549500 506n 0.550500)
-vnsl slns 0 pwl(0 0.655000 55n 0.655000 56n 0.645000 105n 0.645000 106n 0.655000 155n 0.655000 156n 0.645000 205n 0.645000 206n 0.655000 255n 0.655000 256n 0.649500 305n 0.649500 306n 0.650500 355n 0.650500 356n 0.649500 405n 0.649500 406n 0.650500 455n 0.650500 456n 0.650500 505n 0.650500 506n 0.649500)
-rpsl slps slp 25
-rnsl slns sln 25
-vpfh fhps 0 pwl(0 0.770000 55n 0.770000 56n 0.780000 105n 0.780000 106n 0.770000 155n 0.770000 156n 0.780000 205n 0.780000 206n 0.770000 255n 0.770000 256n 0.775500 305n 0.775500 306n 0.774500 355n 0.774500 356n 0.775500 405n 0.775500 406n 0.774500 455n 0.774500 456n 0.774500 505n 0.774500 506n 0.775500)
-vnfh fhns 0 pwl(0 0.430000 55n 0.430000 56n 0.420000 105n 0.420000 106n 0.430000 155n 0.430000 156n 0.420000 205n 0.420000 206n 0.430000 255n 0.430000 256n 0.424500 305n 0.424500 306n 0.425500 355n 0.425500 356n 0.424500 405n 0.424500 406n 0.425500 455n 0.425500 456n 0.425500 505n 0.425500 506n 0.424500)
-rpfh fhps fhp 25
-rnfh fhns fhn 25
-vpfm fmps 0 pwl(0 0.595000 55n 0.595000 56n 0.605000 105n 0.605000 106n 0.595000 155n 0.595000 156n 0.605000 205n 0.605000 206n 0.595000 255n 0.595000 256n 0.600500 305n 0.600500 306n 0.599500 355n 0.599500 356n 0.600500 405n 0.600500 406n 0.599500 455n 0.599500 456n 0.599500 505n 0.599500 506n 0.600500)
-vnfm fmns 0 pwl(0 0.605000 55n 0.605000 56n 0.595000 105n 0.595000 106n 0.605000 155n 0.605000 156n 0.595000 205n 0.595000 206n 0.605000 255n 0.605000 256n 0.599500 305n 0.599500 306n 0.600500 355n 0.600500 356n 0.599500 405n 0.599500 406n 0.600500 455n 0.600500 456n 0.600500 505n 0.600500 506n 0.599500)
-rpfm fmps fmp 25
-rnfm fmns fmn 25
-vpfl flps 0 pwl(0 0.420000 55n 0.420000 56n 0.430000 105n 0.430000 106n 0.420000 155n 0.420000 156n 0.430000 205n 0.430000 206n 0.420000 255n 0.420000 256n 0.425500 305n 0.425500 306n 0.424500 355n 0.424500 356n 0.425500 405n 0.425500 406n 0.424500 455n 0.424500 456n 0.424500 505n 0.424500 506n 0.425500)
-vnfl flns 0 pwl(0 0.780000 55n 0.780000 56n 0.770000 105n 0.770000 106n 0.780000 155n 0.780000 156n 0.770000 205n 0.770000 206n 0.780000 255n 0.780000 256n 0.774500 305n 0.774500 306n 0.775500 355n 0.775500 356n 0.774500 405n 0.774500 406n 0.775500 455n 0.775500 456n 0.775500 505n 0.775500 506n 0.774500)
-rpfl flps flp 25
-rnfl flns fln 25
+* decision inputs at 0.6 V, 1 mV or 10 mV beyond the threshold with alternating sign, stepped while the strobe is low
+vp1 sp1 0 pulse(0.6495 0.6505 2n 100p 100p 9.9n 20n)
+vn1 sn1 0 pulse(0.5505 0.5495 2n 100p 100p 9.9n 20n)
+vp10 sp10 0 pulse(0.645 0.655 2n 100p 100p 9.9n 20n)
+vn10 sn10 0 pulse(0.555 0.545 2n 100p 100p 9.9n 20n)
+vfp1 fp1 0 pulse(0.5995 0.6005 2n 100p 100p 9.9n 20n)
+vfn1 fn1 0 pulse(0.6005 0.5995 2n 100p 100p 9.9n 20n)
+vfp10 fp10 0 pulse(0.595 0.605 2n 100p 100p 9.9n 20n)
+vfn10 fn10 0 pulse(0.605 0.595 2n 100p 100p 9.9n 20n)
+rp1 sp1 p1 25
+rn1 sn1 n1 25
+rp10 sp10 p10 25
+rn10 sn10 n10 25
+rfp1 fp1 fpi1 25
+rfn1 fn1 fni1 25
+rfp10 fp10 fpi10 25
+rfn10 fn10 fni10 25
 
-* comparators under test, the mid flash one feeds its power meter
-xsh shp shn t20 t12 clk qsh qbsh vdds 0 comparator_stage
-xsl slp sln t12 t20 clk qsl qbsl vdd 0 comparator_stage
-xfh fhp fhn t30 t2 clk qfh qbfh vdd 0 comparator_flash
-xfm fmp fmn t16 t16 clk qfm qbfm vddf 0 comparator_flash
-xfl flp fln t2 t30 clk qfl qbfl vdd 0 comparator_flash
+* threshold inputs, ramped 3 mV a period across each nominal threshold, up and back down
+vup58 su58 0 pwl(0 0.6075 2n 0.6075 302n 0.6525 602n 0.6075)
+vun58 sn58 0 pwl(0 0.5525 2n 0.5525 302n 0.5075 602n 0.5525)
+vup60 su60 0 pwl(0 0.6275 2n 0.6275 302n 0.6725 602n 0.6275)
+vun60 sn60 0 pwl(0 0.5725 2n 0.5725 302n 0.5275 602n 0.5725)
+vup62 su62 0 pwl(0 0.6475 2n 0.6475 302n 0.6925 602n 0.6475)
+vun62 sn62 0 pwl(0 0.5925 2n 0.5925 302n 0.5475 602n 0.5925)
+vlp58 sl58 0 pwl(0 0.5075 2n 0.5075 302n 0.5525 602n 0.5075)
+vln58 sm58 0 pwl(0 0.6525 2n 0.6525 302n 0.6075 602n 0.6525)
+vlp60 sl60 0 pwl(0 0.5275 2n 0.5275 302n 0.5725 602n 0.5275)
+vln60 sm60 0 pwl(0 0.6725 2n 0.6725 302n 0.6275 602n 0.6725)
+vlp62 sl62 0 pwl(0 0.5475 2n 0.5475 302n 0.5925 602n 0.5475)
+vln62 sm62 0 pwl(0 0.6925 2n 0.6925 302n 0.6475 602n 0.6925)
+rup58 su58 pu58 25
+run58 sn58 nu58 25
+rup60 su60 pu60 25
+run60 sn60 nu60 25
+rup62 su62 pu62 25
+run62 sn62 nu62 25
+rlp58 sl58 pl58 25
+rln58 sm58 nl58 25
+rlp60 sl60 pl60 25
+rln60 sm60 nl60 25
+rlp62 sl62 pl62 25
+rln62 sm62 nl62 25
 
-* decoder or encoder gate load of 5 fF on q, qb is left unused
-xcqsh qsh 0 cap_cmim w=1.8u l=1.8u
-xcqsl qsl 0 cap_cmim w=1.8u l=1.8u
-xcqfh qfh 0 cap_cmim w=1.8u l=1.8u
-xcqfm qfm 0 cap_cmim w=1.8u l=1.8u
-xcqfl qfl 0 cap_cmim w=1.8u l=1.8u
+* comparators for decision time, the 10 mV ones on their own supplies
+xs1 p1 n1 t20 t12 clk qs1 qbs1 vdd 0 comparator_stage
+xs10 p10 n10 t20 t12 clk qs10 qbs10 vdds 0 comparator_stage
+xf1 fpi1 fni1 t16 t16 clk qf1 qbf1 vdd 0 comparator_flash
+xf10 fpi10 fni10 t16 t16 clk qf10 qbf10 vddf 0 comparator_flash
+
+* stage comparators for the upper (+100 mV) and lower (-100 mV) thresholds at three input common modes
+xu58 pu58 nu58 t20 t12 clk qu58 qbu58 vdd 0 comparator_stage
+xu60 pu60 nu60 t20 t12 clk qu60 qbu60 vdd 0 comparator_stage
+xu62 pu62 nu62 t20 t12 clk qu62 qbu62 vdd 0 comparator_stage
+xl58 pl58 nl58 t12 t20 clk ql58 qbl58 vdd 0 comparator_stage
+xl60 pl60 nl60 t12 t20 clk ql60 qbl60 vdd 0 comparator_stage
+xl62 pl62 nl62 t12 t20 clk ql62 qbl62 vdd 0 comparator_stage
+
+* 8 fF of decoder gates on each q, qb is left unused
+xcs1 qs1 0 cap_cmim w=2.3u l=2.3u
+xcs10 qs10 0 cap_cmim w=2.3u l=2.3u
+xcf1 qf1 0 cap_cmim w=2.3u l=2.3u
+xcf10 qf10 0 cap_cmim w=2.3u l=2.3u
+xcu58 qu58 0 cap_cmim w=2.3u l=2.3u
+xcu60 qu60 0 cap_cmim w=2.3u l=2.3u
+xcu62 qu62 0 cap_cmim w=2.3u l=2.3u
+xcl58 ql58 0 cap_cmim w=2.3u l=2.3u
+xcl60 ql60 0 cap_cmim w=2.3u l=2.3u
+xcl62 ql62 0 cap_cmim w=2.3u l=2.3u
 
 .option method=gear reltol=1e-4
 
+* A 1 mV decision needs steps of 5 ps or less during regeneration, or gear flips it.
+
 .control
 set num_threads=1
-save v(vdd) v(clk) v(qsh) v(qsl) v(qfh) v(qfm) v(qfl) i(vdds) i(vddf)
-tran 20p 550n
+save v(vdd) v(clk) i(vdds) i(vddf)
+save v(qs1) v(qbs1) v(qs10) v(qbs10) v(qf1) v(qbf1) v(qf10) v(qbf10)
+save v(qu58) v(qu60) v(qu62) v(ql58) v(ql60) v(ql62)
+save v(pu58) v(nu58) v(pu60) v(nu60) v(pu62) v(nu62) v(pl58) v(nl58) v(pl60) v(nl60) v(pl62) v(nl62)
+tran 20p 610n 0 5p
 let half = v(vdd)[0] / 2
+
+* check each decision and time it from strobe to q, strobes 3 to 20
 let errors = 0
-let decide = 0
-let decide_slow = 0
+let held = v(vdd)[0]
+foreach name s1 s10 f1 f10
+  let slowest = 0
+  foreach k 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+    let strobe = 5n + $k * 10n
+    let before = strobe - 0.2n
+    let after = strobe + 4n
+    meas tran qv find v(q$name) at=$&after
+    let want = 1 - $k + 2 * floor($k / 2)
+    if (qv > half) ne want
+      let errors = errors + 1
+      echo $name wrong at strobe $k
+    end
+    meas tran dq trig v(clk) val=$&half rise=1 td=$&before targ v(q$name) val=$&half cross=1 td=$&before
+    if dq > slowest
+      let slowest = dq
+    end
+    meas tran qh find v(q$name) at=$&before
+    meas tran qbh find v(qb$name) at=$&before
+    let top = qh
+    if qbh > qh
+      let top = qbh
+    end
+    if top < held
+      let held = top
+    end
+  end
+  let decide_$name = slowest * 1e9
+end
+let decide_1mv_ns = decide_s1
+let decide_10mv_ns = decide_s10
+let flash_decide_1mv_ns = decide_f1
+let flash_decide_10mv_ns = decide_f10
+let held_high_min_v = held
 
-* check sh each period
-meas tran qv find v(qsh) at=98n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo sh wrong in period 1
+* find each threshold from the input at the strobe that first flips q, on the way up and down
+let worst = 0
+let wider = 0
+foreach name u58 u60 u62 l58 l60 l62
+  meas tran tup when v(q$name)=$&half rise=1 td=8n
+  let kup = floor((tup - 5n) / 10n)
+  let sup = 5n + kup * 10n
+  meas tran dup find v(p$name) at=$&sup
+  meas tran dun find v(n$name) at=$&sup
+  meas tran tdown when v(q$name)=$&half fall=1 td=302n
+  let kdown = floor((tdown - 5n) / 10n)
+  let sdown = 5n + kdown * 10n
+  meas tran ddp find v(p$name) at=$&sdown
+  meas tran ddn find v(n$name) at=$&sdown
+  let rising = (dup - dun) - 1.5m
+  let falling = (ddp - ddn) + 1.5m
+  let threshold_$name = (rising + falling) / 2 * 1e3
+  let spread = (rising - falling) * 1e3
+  if spread > wider
+    let wider = spread
+  end
 end
-meas tran dq trig v(clk) val=$&half rise=1 td=70n targ v(qsh) val=$&half cross=1 td=70n
-if dq > decide
-  let decide = dq
+foreach name u58 u60 u62 l58 l60 l62
+  let error = abs(abs(threshold_$name) - 100)
+  if error > worst
+    let worst = error
+  end
 end
-meas tran qv find v(qsh) at=148n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo sh wrong in period 2
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=120n targ v(qsh) val=$&half cross=1 td=120n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qsh) at=198n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo sh wrong in period 3
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=170n targ v(qsh) val=$&half cross=1 td=170n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qsh) at=248n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo sh wrong in period 4
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=220n targ v(qsh) val=$&half cross=1 td=220n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qsh) at=298n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo sh wrong in period 5
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=270n targ v(qsh) val=$&half cross=1 td=270n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qsh) at=348n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo sh wrong in period 6
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=320n targ v(qsh) val=$&half cross=1 td=320n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qsh) at=398n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo sh wrong in period 7
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=370n targ v(qsh) val=$&half cross=1 td=370n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qsh) at=448n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo sh wrong in period 8
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=420n targ v(qsh) val=$&half cross=1 td=420n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qsh) at=498n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo sh wrong in period 9
-end
-meas tran qv find v(qsh) at=548n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo sh wrong in period 10
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=520n targ v(qsh) val=$&half cross=1 td=520n
-if dq > decide_slow
-  let decide_slow = dq
-end
+let upper_058_mv = threshold_u58
+let upper_060_mv = threshold_u60
+let upper_062_mv = threshold_u62
+let lower_058_mv = threshold_l58
+let lower_060_mv = threshold_l60
+let lower_062_mv = threshold_l62
+let threshold_error_max_mv = worst
+let hysteresis_max_mv = wider
 
-* check sl each period
-meas tran qv find v(qsl) at=98n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo sl wrong in period 1
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=70n targ v(qsl) val=$&half cross=1 td=70n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qsl) at=148n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo sl wrong in period 2
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=120n targ v(qsl) val=$&half cross=1 td=120n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qsl) at=198n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo sl wrong in period 3
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=170n targ v(qsl) val=$&half cross=1 td=170n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qsl) at=248n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo sl wrong in period 4
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=220n targ v(qsl) val=$&half cross=1 td=220n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qsl) at=298n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo sl wrong in period 5
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=270n targ v(qsl) val=$&half cross=1 td=270n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qsl) at=348n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo sl wrong in period 6
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=320n targ v(qsl) val=$&half cross=1 td=320n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qsl) at=398n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo sl wrong in period 7
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=370n targ v(qsl) val=$&half cross=1 td=370n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qsl) at=448n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo sl wrong in period 8
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=420n targ v(qsl) val=$&half cross=1 td=420n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qsl) at=498n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo sl wrong in period 9
-end
-meas tran qv find v(qsl) at=548n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo sl wrong in period 10
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=520n targ v(qsl) val=$&half cross=1 td=520n
-if dq > decide_slow
-  let decide_slow = dq
-end
-
-* check fh each period
-meas tran qv find v(qfh) at=98n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fh wrong in period 1
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=70n targ v(qfh) val=$&half cross=1 td=70n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfh) at=148n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fh wrong in period 2
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=120n targ v(qfh) val=$&half cross=1 td=120n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfh) at=198n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fh wrong in period 3
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=170n targ v(qfh) val=$&half cross=1 td=170n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfh) at=248n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fh wrong in period 4
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=220n targ v(qfh) val=$&half cross=1 td=220n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfh) at=298n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fh wrong in period 5
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=270n targ v(qfh) val=$&half cross=1 td=270n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfh) at=348n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fh wrong in period 6
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=320n targ v(qfh) val=$&half cross=1 td=320n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfh) at=398n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fh wrong in period 7
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=370n targ v(qfh) val=$&half cross=1 td=370n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfh) at=448n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fh wrong in period 8
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=420n targ v(qfh) val=$&half cross=1 td=420n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfh) at=498n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fh wrong in period 9
-end
-meas tran qv find v(qfh) at=548n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fh wrong in period 10
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=520n targ v(qfh) val=$&half cross=1 td=520n
-if dq > decide_slow
-  let decide_slow = dq
-end
-
-* check fm each period
-meas tran qv find v(qfm) at=98n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fm wrong in period 1
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=70n targ v(qfm) val=$&half cross=1 td=70n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfm) at=148n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fm wrong in period 2
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=120n targ v(qfm) val=$&half cross=1 td=120n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfm) at=198n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fm wrong in period 3
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=170n targ v(qfm) val=$&half cross=1 td=170n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfm) at=248n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fm wrong in period 4
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=220n targ v(qfm) val=$&half cross=1 td=220n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfm) at=298n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fm wrong in period 5
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=270n targ v(qfm) val=$&half cross=1 td=270n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfm) at=348n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fm wrong in period 6
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=320n targ v(qfm) val=$&half cross=1 td=320n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfm) at=398n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fm wrong in period 7
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=370n targ v(qfm) val=$&half cross=1 td=370n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfm) at=448n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fm wrong in period 8
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=420n targ v(qfm) val=$&half cross=1 td=420n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfm) at=498n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fm wrong in period 9
-end
-meas tran qv find v(qfm) at=548n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fm wrong in period 10
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=520n targ v(qfm) val=$&half cross=1 td=520n
-if dq > decide_slow
-  let decide_slow = dq
-end
-
-* check fl each period
-meas tran qv find v(qfl) at=98n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fl wrong in period 1
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=70n targ v(qfl) val=$&half cross=1 td=70n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfl) at=148n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fl wrong in period 2
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=120n targ v(qfl) val=$&half cross=1 td=120n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfl) at=198n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fl wrong in period 3
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=170n targ v(qfl) val=$&half cross=1 td=170n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfl) at=248n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fl wrong in period 4
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=220n targ v(qfl) val=$&half cross=1 td=220n
-if dq > decide
-  let decide = dq
-end
-meas tran qv find v(qfl) at=298n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fl wrong in period 5
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=270n targ v(qfl) val=$&half cross=1 td=270n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfl) at=348n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fl wrong in period 6
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=320n targ v(qfl) val=$&half cross=1 td=320n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfl) at=398n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fl wrong in period 7
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=370n targ v(qfl) val=$&half cross=1 td=370n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfl) at=448n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fl wrong in period 8
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=420n targ v(qfl) val=$&half cross=1 td=420n
-if dq > decide_slow
-  let decide_slow = dq
-end
-meas tran qv find v(qfl) at=498n
-if (qv > half) ne 0
-  let errors = errors + 1
-  echo fl wrong in period 9
-end
-meas tran qv find v(qfl) at=548n
-if (qv > half) ne 1
-  let errors = errors + 1
-  echo fl wrong in period 10
-end
-meas tran dq trig v(clk) val=$&half rise=1 td=520n targ v(qfl) val=$&half cross=1 td=520n
-if dq > decide_slow
-  let decide_slow = dq
-end
-
-* power of one comparator of each kind
-meas tran is avg i(vdds) from=50n to=550n
-meas tran if avg i(vddf) from=50n to=550n
-let decide_ns = decide * 1e9
-let decide_1mv_ns = decide_slow * 1e9
-let stage_power_uw = -is * v(vdd)[0] * 1e6
-let flash_power_uw = -if * v(vdd)[0] * 1e6
-print decide_ns decide_1mv_ns errors stage_power_uw flash_power_uw
+* average the power of one comparator of each kind at a decision every strobe, scaled to a 50 ns period
+meas tran is avg i(vdds) from=30n to=210n
+meas tran if avg i(vddf) from=30n to=210n
+let stage_power_uw = -is * v(vdd)[0] * 1e6 * 0.2
+let flash_power_uw = -if * v(vdd)[0] * 1e6 * 0.2
+print decide_1mv_ns decide_10mv_ns flash_decide_1mv_ns flash_decide_10mv_ns errors held_high_min_v
+print upper_058_mv upper_060_mv upper_062_mv lower_058_mv lower_060_mv lower_062_mv
+print threshold_error_max_mv hysteresis_max_mv stage_power_uw flash_power_uw
 .endc
 
 .end
