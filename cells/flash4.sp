@@ -19,6 +19,13 @@ xc12 inp inn t26 t6 s1 f12 fb12 vdd vss comparator_flash
 xc13 inp inn t28 t4 s1 f13 fb13 vdd vss comparator_flash
 xc14 inp inn t30 t2 s1 f14 fb14 vdd vss comparator_flash
 
+* kick absorbers, 0.5 pF a side
+* Fifteen strobes at once still pull stage 6's outputs down in common mode, and
+* every threshold moves with the input common mode. These hold the drop near
+* 25 mV, where it was 80 mV and moved the outer thresholds by a whole step.
+xka inp vss cap_cmim w=18u l=18u
+xkb inn vss cap_cmim w=18u l=18u
+
 * wire loads along the row
 xcw1 inp vss cparasitic c=10f
 xcw2 inn vss cparasitic c=10f
