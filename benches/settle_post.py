@@ -5,66 +5,179 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
 
 from benches import measure  # noqa: E402
 
 WINDOW = 22e-9
-STEP_PHASE = 4
-END_MARGIN = 0.5e-9
+END_MARGIN = 0.1e-9
+STRETCH = 2.0
+KICK_FLOOR = 0.01
+KICK_FLOOR_V = 50e-6
+CM_LIMIT = 20e-3
+NETLIST = ["benches/settle.sp", "cells/stage.sp", "cells/mdac_front.sp", "cells/switch_bootstrap.sp"]
+SIGNALS = ["v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(p1)", "v(p2)", "v(p1e)", "v(p2e)",
+           "v(vcm)", "v(vdd)", "v(vbp)", "v(xstage1.cm)", "@ikick[current]"]
 
 
-def amplification_starts(time, phase, vdd):
-    return measure.crossings(time, phase, vdd / 2, rising=True)
+def step_figures(time, residue, starts, ends, reads):
+    """Settling error of the step phase, read against the stretched phase two periods later.
 
-
-def settle_figures(fast, slow):
-    """Residue error 22 ns into the fourth amplification, as % of the step from the third.
-
-    fast and slow are (time, positive, negative, phase, vdd); the settled value
-    is read at the end of the fourth amplification of the slow-clock run.
+    The longest amplification phase is the stretched one, whose end gives the
+    settled residue. The input steps into the phase two before it and was at
+    the opposite end of the range one phase earlier, so the error is taken as
+    a share of that full-scale step. Returns the error (%), the residue before
+    the step, at 22 ns and settled, and the read time.
     """
-    time, positive, negative, phase, vdd = fast
-    starts = amplification_starts(time, phase, vdd)
-    if starts.size < STEP_PHASE:
-        raise ValueError("fewer than four amplification phases in the fast run")
-    residue = positive - negative
-    first = measure.sample_at(time, residue, starts[STEP_PHASE - 2] + WINDOW)[0]
+    lengths = ends - starts
+    stretched = int(np.argmax(lengths))
+    if lengths[stretched] < STRETCH * np.median(lengths):
+        raise ValueError("no stretched amplification phase")
+    if stretched < 3:
+        raise ValueError("fewer than three amplification phases before the stretched one")
+    step, before = stretched - 2, stretched - 3
+    if lengths[step] < WINDOW:
+        raise ValueError(f"the step phase lasts {lengths[step] * 1e9:.2f} ns, less than the settling window")
+    settled = measure.sample_at(time, residue, reads[stretched])[0]
+    previous = measure.sample_at(time, residue, reads[before])[0]
+    at = starts[step] + WINDOW
+    error = measure.settling_error_pct(time, residue, starts[step], WINDOW, settled, settled - previous)
+    return error, previous, measure.sample_at(time, residue, at)[0], settled, at
 
-    slow_time, slow_positive, slow_negative, slow_phase, slow_vdd = slow
-    slow_starts = amplification_starts(slow_time, slow_phase, slow_vdd)
-    ends = measure.crossings(slow_time, slow_phase, slow_vdd / 2, rising=False)
-    if slow_starts.size < STEP_PHASE:
-        raise ValueError("fewer than four amplification phases in the slow run")
-    start = slow_starts[STEP_PHASE - 1]
-    later = ends[ends > start]
-    if later.size == 0:
-        raise ValueError("the slow run ends inside its fourth amplification")
-    settled = measure.sample_at(slow_time, slow_positive - slow_negative, later[0] - END_MARGIN)[0]
 
-    error = measure.settling_error_pct(time, residue, starts[STEP_PHASE - 1], WINDOW, settled, settled - first)
-    return error, first, settled, starts[STEP_PHASE - 1] + WINDOW
+def kick_figures(time, current, common, reads):
+    """Charge of the bench kick and the factor by which the output common-mode error falls each period.
+
+    The deviations are the common mode at the end of each amplification after
+    the kick, less its value at the end of the last one before it.
+    """
+    peak = np.max(current)
+    if not peak > 0:
+        raise ValueError("no kick current in the record")
+    on = np.nonzero(current > peak / 2)[0]
+    start, stop = time[on[0]], time[on[-1]]
+    charge = float(np.sum((current[1:] + current[:-1]) * np.diff(time)) / 2)
+    before = reads[reads < start]
+    after = reads[reads > stop]
+    if before.size == 0 or after.size < 2:
+        raise ValueError("the kick needs an amplification phase before it and two after it")
+    baseline = measure.sample_at(time, common, before[-1])[0]
+    deviations = measure.sample_at(time, common, after) - baseline
+    floor = max(KICK_FLOOR_V, KICK_FLOOR * abs(deviations[0]))
+    return charge, deviations[0], measure.convergence_factor(deviations, floor, minimum=2)
+
+
+def common_mode_errors(time, pairs, vcm, start, stop):
+    """Output common mode against vcm at each phase end inside [start, stop), one array a stage."""
+    errors = []
+    for (positive, negative), reads in pairs:
+        inside = reads[(reads >= start) & (reads < stop)]
+        if inside.size == 0:
+            raise ValueError("no amplification phase ends in the common-mode window")
+        common = measure.sample_at(time, (positive + negative) / 2, inside)
+        errors.append(common - measure.sample_at(time, vcm, inside))
+    return errors
+
+
+def common_mode_error(time, pairs, vcm, start, stop):
+    """Worst output common mode against vcm at the phase ends inside [start, stop), signed."""
+    errors = np.concatenate(common_mode_errors(time, pairs, vcm, start, stop))
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def warmup_periods(time, pairs, vcm, start, stop, limit):
+    """Periods after the clock starts until every stage's common mode stays within limit of vcm."""
+    return max(measure.settled_from(errors, limit) for errors in common_mode_errors(time, pairs, vcm, start, stop))
+
+
+def stress_devices():
+    netlist = measure.read_netlist([os.path.join(ROOT, path) for path in NETLIST],
+                                   title_files=[os.path.join(ROOT, NETLIST[0])])
+    return measure.bootstrap_devices(netlist, "xstage1")
+
+
+def stress_vectors(devices):
+    nodes = sorted({node for terminals in devices.values() for node in terminals if node != "0"})
+    return [f"v({node})" for node in nodes]
+
+
+def settle_figures(time, columns, vdd, devices):
+    figures = {}
+    clock = {}
+    running = measure.crossings(time, columns["v(p1)"], vdd / 2, rising=True)
+    if running.size == 0:
+        raise ValueError("the clock never runs")
+    for phase in ("p1", "p2"):
+        starts, ends = measure.high_phases(time, columns[f"v({phase})"], vdd)
+        starts, ends = starts[starts >= running[0]], ends[starts >= running[0]]
+        early = measure.crossings(time, columns[f"v({phase}e)"], vdd / 2, rising=False)
+        clock[phase] = (starts, ends, measure.phase_end_reads(starts, ends, early, END_MARGIN))
+
+    # read the residue step of stage 1
+    starts, ends, reads = clock["p2"]
+    residue = columns["v(o1p)"] - columns["v(o1n)"]
+    error, previous, at_window, settled, at = step_figures(time, residue, starts, ends, reads)
+    figures["residue_before_v"] = previous
+    figures["residue_at_22ns_v"] = at_window
+    figures["residue_settled_v"] = settled
+    figures["output_cm_v"] = measure.sample_at(time, (columns["v(o1p)"] + columns["v(o1n)"]) / 2, at)[0]
+    cmc = columns["v(xstage1.cm)"] - columns["v(vbp)"]
+    figures["cmc_offset_mv"] = 1000 * measure.sample_at(time, cmc, at)[0]
+
+    # fit the decay after the CMFB kick
+    common = (columns["v(o1p)"] + columns["v(o1n)"]) / 2
+    charge, first, factor = kick_figures(time, columns["@ikick[current]"], common, reads)
+    figures["kick_fc"] = 1e15 * charge
+    figures["kick_cm_mv"] = 1000 * first
+    figures["cmfb_factor"] = factor
+
+    # take the worst common mode of stages 1 and 2 from the phase before the step to the kick
+    stretched = int(np.argmax(ends - starts))
+    window_start = starts[stretched - 3]
+    kick_start = time[np.nonzero(columns["@ikick[current]"] > 0.5 * np.max(columns["@ikick[current]"]))[0][0]]
+    pairs = [((columns["v(o1p)"], columns["v(o1n)"]), reads),
+             ((columns["v(o2p)"], columns["v(o2n)"]), clock["p1"][2])]
+    figures["cm_error_mv"] = 1000 * abs(common_mode_error(time, pairs, columns["v(vcm)"], window_start, kick_start))
+    try:
+        figures["warmup_periods"] = warmup_periods(time, pairs, columns["v(vcm)"], running[0], kick_start, CM_LIMIT)
+    except ValueError:
+        print("settle: the output common mode is not within 20 mV of vcm before the kick")
+
+    # find the largest stress on the drivers and their switches
+    voltages = {name[2:-1]: columns[name] for name in columns if name.startswith("v(")}
+    (largest, device, pair), _ = measure.terminal_stress(devices, voltages)
+    figures["stress_max_v"] = largest
+    figures["stress_margin_v"] = vdd - largest
+    figures["error_pct"] = error
+    return figures, device, pair
 
 
 def main(folder):
-    fast_time, fast = measure.read_table(os.path.join(folder, "settle_fast.dat"),
-                                         ["v(o1p)", "v(o1n)", "v(xstage1.cm)", "v(vbp)", "v(p2)", "v(vdd)"])
-    slow_time, slow = measure.read_table(os.path.join(folder, "settle_slow.dat"),
-                                         ["v(o1p)", "v(o1n)", "v(p2)", "v(vdd)"])
-    vdd = float(np.median(fast["v(vdd)"]))
-    error, first, settled, at = settle_figures(
-        (fast_time, fast["v(o1p)"], fast["v(o1n)"], fast["v(p2)"], vdd),
-        (slow_time, slow["v(o1p)"], slow["v(o1n)"], slow["v(p2)"], float(np.median(slow["v(vdd)"]))))
-    residue = fast["v(o1p)"] - fast["v(o1n)"]
-    common = (fast["v(o1p)"] + fast["v(o1n)"]) / 2
-    print(f"residue_before_v = {first:.5f}")
-    print(f"residue_at_22ns_v = {measure.sample_at(fast_time, residue, at)[0]:.5f}")
-    print(f"residue_settled_v = {settled:.5f}")
-    print(f"output_cm_v = {measure.sample_at(fast_time, common, at)[0]:.4f}")
-    cmc = 1000 * (fast["v(xstage1.cm)"] - fast["v(vbp)"])
-    print(f"cmc_offset_mv = {measure.sample_at(fast_time, cmc, at)[0]:.3f}")
-    print(f"error_pct = {error:.5f}")
+    devices = stress_devices()
+    names = SIGNALS + stress_vectors(devices)
+    path = os.path.join(folder, "settle.dat")
+    print(f"settle: reading {path} for {len(names)} vectors")
+    with open(path) as handle:
+        header = {name.lower() for name in handle.readline().split()}
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise SystemExit(f"settle: settle.dat lacks {', '.join(missing)}")
+    time, columns = measure.read_table(path, names)
+    vdd = float(np.max(columns["v(vdd)"]))
+    figures, device, pair = settle_figures(time, columns, vdd, devices)
+    print(f"settle: largest stress {figures['stress_max_v']:.3f} V ({pair}) on {device}")
+    formats = {"residue_before_v": ".5f", "residue_at_22ns_v": ".5f", "residue_settled_v": ".5f",
+               "output_cm_v": ".4f", "cmc_offset_mv": ".2f", "kick_fc": ".2f", "kick_cm_mv": ".2f",
+               "cmfb_factor": ".3f", "cm_error_mv": ".2f", "warmup_periods": "d", "stress_max_v": ".3f", "stress_margin_v": ".3f",
+               "error_pct": ".5f"}
+    for name, form in formats.items():
+        if name in figures:
+            print(f"{name} = {figures[name]:{form}}")
 
 
 if __name__ == "__main__":
-    main(os.environ.get("SIGNOFF_DIR", "."))
+    if sys.argv[1:] == ["--nodes"]:
+        print(" ".join(stress_vectors(stress_devices())))
+    else:
+        main(os.environ.get("SIGNOFF_DIR", "."))
