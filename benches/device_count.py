@@ -5,6 +5,7 @@ import re
 import sys
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+BUDGET = 2000
 
 
 def read_cells(paths):
@@ -60,7 +61,9 @@ def main():
     cells = read_cells(sorted(glob.glob("cells/*.sp")))
     for name in sorted(cells):
         print(f"{name}: {count(cells, name)} MOS")
-    print(f"total_mos = {count(cells, top)}")
+    total = count(cells, top)
+    print(f"device_count: {top} has {total} MOS against a budget of {BUDGET}")
+    print(f"total_mos = {total}")
 
 
 if __name__ == "__main__":

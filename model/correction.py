@@ -84,6 +84,18 @@ def output_code(decisions, flash, coefficients=None):
     return np.clip(code, 0, (1 << OUTPUT_BITS) - 1)
 
 
+def backend_input(decisions, flash, first_stage, coefficients=None):
+    """x(first_stage) as a real number in units of Vref."""
+    return backend_value(decisions, flash, first_stage, coefficients) / ONE
+
+
+def backend_step(first_stage):
+    """Resolution of x(first_stage) in units of Vref: a flash step of 1/8 halved by each stage."""
+    if not 1 <= first_stage <= STAGES + 1:
+        raise ValueError(f"no backend starts at stage {first_stage}")
+    return 2.0 ** -(STAGES + 4 - first_stage)
+
+
 def calibration_estimate(decisions, flash, stage, coefficients=None):
     """y = x(i+1)/2 while stage i is calibrated, as a real number in units of Vref.
 

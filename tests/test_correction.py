@@ -115,3 +115,27 @@ def test_twelve_bit_word_keeps_the_calibrated_gain():
     ten = (np.floor(code / 4) * 4 + 2 - 2048) / 2048
     assert sndr_db(twelve, vin) >= 57
     assert sndr_db(twelve, vin) - sndr_db(ten, vin) >= 1.5
+
+
+def test_backend_step_halves_with_each_stage():
+    assert correction.backend_step(7) == 1 / 8
+    assert correction.backend_step(5) == 1 / 32
+    assert correction.backend_step(3) == 1 / 128
+    with pytest.raises(ValueError):
+        correction.backend_step(8)
+
+
+@pytest.mark.parametrize("first_stage", [3, 5])
+def test_backend_input_within_half_a_step(first_stage):
+    x = np.linspace(-0.9, 0.9, 181)
+    decisions = np.zeros((x.size, 6), dtype=int)
+    residue = x.copy()
+    for stage in range(first_stage, 7):
+        d = np.where(residue > 0.25, 1, np.where(residue < -0.25, -1, 0))
+        decisions[:, stage - 1] = d
+        residue = 2 * (residue - d / 2)
+    flash = (residue[:, None] > np.arange(-7, 8)[None, :] / 8).sum(axis=1)
+    back = correction.backend_input(decisions, flash, first_stage)
+    error = np.abs(back - x)
+    assert np.max(error) <= correction.backend_step(first_stage) / 2 + 1e-12
+    assert np.max(error) >= correction.backend_step(first_stage) / 4

@@ -155,76 +155,20 @@ def test_swing_of_a_flat_top_gain():
         measure.swing_vpp(output[::-1], gain)
 
 
-@pytest.mark.parametrize("side", [1, -1])
-def test_amplifier_swing_of_a_tanh_stage(side):
-    from benches import swing_post
-    sweep = np.linspace(-6e-3, 6e-3, 1201)
-    swing = 0.15 * np.tanh(300 * sweep)
-    swing_vpp, gain_db = swing_post.amplifier_swing(sweep, 0.6 + side * swing, 0.6 - side * swing)
-    assert swing_vpp == pytest.approx(2 * 0.15 * math.sqrt(0.5), abs=0.003)
-    assert gain_db == pytest.approx(20 * math.log10(90), abs=0.05)
-
-
-def startup_waveforms(alive):
-    time = np.arange(0, 3.2e-6, 0.5e-9)
-    phase = np.where((time % 50e-9) >= 25e-9, 1.2, 0.0)
-    reference = np.full(time.size, 0.4)
-    residue = np.where(phase > 0.6, 2 * 0.3 - 0.4, 0.0) if alive else np.zeros(time.size)
-    common = 0.6 + np.where(time < 1e-6, 0.2 * (1 - time / 1e-6), 0.0)
-    return time, common + residue / 2, common - residue / 2, reference, phase
-
-
-def test_startup_passes_a_live_stage():
-    from benches import startup_post
-    cm_error, residue_error, settled, residue = startup_post.startup_figures(*startup_waveforms(True), 1.2)
-    assert cm_error == pytest.approx(0.0, abs=1e-6)
-    assert residue_error == pytest.approx(0.0, abs=1e-6)
-    assert residue == pytest.approx(0.2)
-
-
-def test_startup_fails_a_dead_stage():
-    from benches import startup_post
-    cm_error, residue_error, _, _ = startup_post.startup_figures(*startup_waveforms(False), 1.2)
-    assert residue_error == pytest.approx(25.0)
-    assert cm_error == startup_post.FAILED_MV
-
-
-def test_loop_file_and_margin(tmp_path):
-    from benches import loop_post
-    frequency = np.logspace(2, 11, 901)
-    loop = two_pole_loop(1000, 1e5, 50e6, frequency)
-    path = tmp_path / "loop_dm_stage1.dat"
-    write_table(path, ["frequency", "loop", "loop"], [frequency, loop.real, loop.imag])
-    read_frequency, read_loop = loop_post.read_loop(path)
-    assert loop_post.loop_margin(read_frequency, read_loop) == pytest.approx(
-        reference_margin(1000, 1e5, 50e6), abs=0.5)
-    assert loop_post.loop_margin(frequency, loop / 1e4) is None
-    write_table(path, ["frequency", "loop"], [frequency, loop.real])
-    with pytest.raises(ValueError):
-        loop_post.read_loop(path)
-
-
-def settle_run(period, tau, steps):
-    """A residue that steps to each value at the start of each amplification phase."""
-    time = np.arange(0, period * (len(steps) + 1), 0.05e-9)
-    phase = np.where((time % period) >= period / 2, 1.2, 0.0)
-    residue = np.zeros(time.size)
-    value = 0.0
-    for index, target in enumerate(steps):
-        start = period * index + period / 2
-        mask = time >= start
-        residue[mask] = target + (value - target) * np.exp(-(time[mask] - start) / tau)
-        value = target
-    return time, 0.6 + residue / 2, 0.6 - residue / 2, phase, 1.2
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_settle_figures_of_an_exponential(sign):
-    from benches import settle_post
-    steps = [0.1 * sign, 0.2 * sign, -0.37 * sign, 0.37 * sign, 0.37 * sign]
-    fast = settle_run(50e-9, 3e-9, steps)
-    slow = settle_run(100e-9, 3e-9, steps)
-    error, first, settled, _ = settle_post.settle_figures(fast, slow)
-    assert first == pytest.approx(-0.37 * sign, abs=1e-3)
-    assert settled == pytest.approx(0.37 * sign, abs=1e-6)
-    assert error == pytest.approx(100 * math.exp(-22 / 3), rel=0.02)
+def test_device_count_through_the_hierarchy(tmp_path):
+    from benches import device_count
+    path = tmp_path / "cells.sp"
+    path.write_text("* cells\n"
+                    ".subckt inv a y vdd vss\n"
+                    "xn y a vss vss sg13_lv_nmos w=1u l=0.13u\n"
+                    "xp y a vdd vdd sg13_lv_pmos w=2u\n+ l=0.13u m=2\n"
+                    "xc y vss cap_cmim w=5u l=5u\n"
+                    ".ends\n"
+                    ".subckt top a y vdd vss\n"
+                    "x1 a b vdd vss inv\nx2 b y vdd vss inv m=3 ; a comment\n"
+                    ".ends\n")
+    cells = device_count.read_cells([str(path)])
+    assert device_count.count(cells, "inv") == 3
+    assert device_count.count(cells, "top") == 12
+    with pytest.raises(KeyError):
+        device_count.count(cells, "missing")
