@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup test convert ci ramp-case blocks clean
+.PHONY: all setup test convert ci ramp-case blocks crossed clean
 
 all: setup test convert
 
@@ -25,6 +25,12 @@ ramp-case:
 blocks:
 	for bench in bootstrap clock ladder comparator decoder flash; do \
 	  signoff sim benches/blocks.toml $$bench --corner tt || exit 1; done
+
+# each block's shortest bench at the crossed corners, outside sign-off
+CROSSED_CORNERS := ss_hv_cold,ff_lv_hot,ss_lv_cold_bcs,ff_hv_cold_wcs,sf_lv_cold,sf_lv_hot,fs_lv_cold,fs_lv_hot
+crossed:
+	signoff sim benches/crossed.toml bootstrap clock ladder comparator decoder flash settle loop swing startup \
+	  --corner $(CROSSED_CORNERS) -j 6 --out build/crossed
 
 ci: test
 	@status=0; for config in $(CONFIGS); do \
