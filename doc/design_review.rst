@@ -2,11 +2,22 @@ Design review
 =============
 
 The plan of the converter was reviewed by reading, against the specification,
-before design work began. A second review of the same plan, also by reading, added
-cases 15 to 17, which were then run on the circuits of the first cut. The table keeps each
-failing case, its severity (S serious, M minor), the fix adopted in the plan, and
-the test or run that covers it in this project. Where that test or run is not
-built yet, the table says so, and the row or part stands in ``signoff/pending``.
+before design work began (cases 1 to 14). Cases 15 to 17 were found in the
+first sign-off runs of the first transistor cut. The first cut was then read
+and simulated in reduced benches, the plan was changed, and the changed
+sections were reviewed again by reading (cases 18 to 29, from "Design review
+of the architecture", section "Second round: the first transistor cut and the
+changed plan"). The common-mode feedback as built departs from that plan in
+its sense network (see below), and that change was reviewed once more by
+reading and hand calculation, by a reviewer with no part in it (cases 30 to
+36).
+
+The table keeps each failing case, its severity (S serious, M minor), the fix
+adopted in the plan, and the test or run that covers it in this project. Where
+that test or run is not built yet, the table says so, and the row or part
+stands in ``signoff/pending``. The block benches (bootstrap, clock, ladder,
+comparator, decoder and flash) run only when you type ``make blocks``, so a
+case that rests on one of them is marked "not covered in CI".
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +50,9 @@ built yet, the table says so, and the row or part stands in ``signoff/pending``.
        15/16 Vref force the fit to extrapolate to the 0.5 Vref residue.
      - The top level is the ladder ends (T = Vref). The OTA slope loss stays
        within 8 % at +-Vref.
-     - The ladder cell selects the pair 32/0 for the top level, and the
-       ``convert`` bench runs every level in calibration on transistors. Row
-       ``cal_fit`` waits for the model (not built yet).
+     - The ``convert`` bench runs every level in calibration on transistors
+       and checks the level bus against lvl in each sample, the top level
+       included. Row ``cal_fit`` waits for the model (not built yet).
    * - 4
      - S
      - Uncalibrated codes step by 256 alpha1 at each stage-1 threshold, so a
@@ -49,7 +60,10 @@ built yet, the table says so, and the row or part stands in ``signoff/pending``.
      - The coefficient registers reset to the typical alphas, generated from
        the tt block simulations.
      - Not built yet. The reset coefficients are zero until the model gives
-       the typical alphas. Row ``model_agreement`` is pending.
+       the typical alphas. Row ``model_agreement`` is pending. The ``convert``
+       bench prints the gain error of stages 1 to 3 at each corner
+       (``cal1_gain_error_pct`` to ``cal3_gain_error_pct``) and writes each
+       calibration sample to ``calibration.csv`` for the model.
    * - 5
      - S
      - The OTA noise lines were too low, so the total exceeded 230 uV at 85 C.
@@ -60,17 +74,20 @@ built yet, the table says so, and the row or part stands in ``signoff/pending``.
    * - 6
      - S
      - The benches did not fit CI's time.
-     - Costs are counted per corner and sample, and the ramp splits into four
-       runs side by side.
-     - ``benches/ramp.py`` runs four parts in parallel. The CPU time of one
-       conversion and the CI wall time are recorded in ``README.md``.
+     - Costs are counted per corner and sample, and the ramp splits into runs
+       side by side. CI aims at 30 minutes on 8 cores.
+     - ``benches/ramp.py`` runs the 64 steps as two parts side by side, each
+       with its own lead-in. ``convert`` and ``ramp`` print the CPU time of
+       one conversion (``conversion_cpu_s``) from ngspice's own statistics,
+       and the README records it with the CI wall time.
    * - 7
      - S
      - Mid-rail switches do not conduct at ss_cold.
-     - Every switch at 0.4 to 0.8 V has a bootstrapped gate drive.
-     - ``switch_bootstrap`` drives every such switch. Rows ``settling``,
-       ``convert`` and ``startup`` run at ss_cold in CI. The ``bootstrap``
-       bench prints the on-resistance.
+     - First every switch at 0.4 to 0.8 V was bootstrapped. Case 22 replaces
+       this fix.
+     - Rows ``settling``, ``convert`` and ``startup`` at ss_cold. The
+       ``bootstrap`` bench prints the on-conductance at ss_cold (not covered
+       in CI).
    * - 8
      - S
      - The OTA swing is tightest at 1.08 V and 85 C, not at -40 C.
@@ -93,49 +110,262 @@ built yet, the table says so, and the row or part stands in ``signoff/pending``.
      - With stage 1's top-plate parasitic, 52 dB gives 0.82 % gain error in
        stages 4 to 6.
      - ota_back has at least 53 dB.
-     - The ``swing`` bench sweeps each OTA's gain. Rows ``sndr`` and ``sfdr``
-       wait for the model.
+     - The ``swing`` bench prints each OTA's peak gain. Rows ``sndr`` and
+       ``sfdr`` wait for the model.
    * - 12
      - M
      - A 1 ns gap at ff_cold grows to about 2.3 ns at ss.
      - Gap of 1 ns at least at ff_cold and 2.5 ns at most at ss_hot, phases
        of 22.5 ns at least.
-     - The ``clock`` bench prints phase and gap widths. The ``settle`` bench
-       uses the clock generator's own phases.
+     - The ``settle`` bench uses the clock generator's own phases (row
+       ``settling``). The ``clock`` bench prints phase and gap widths at
+       every corner (not covered in CI).
    * - 13
      - M
      - At each hand-over, the last LMS updates can see the next stage's level.
      - Four idle periods with no update at each hand-over.
      - Not built yet (RTL sequence checks, row ``cal_time``). The ``convert``
-       bench discards every sample whose pipeline window spans a hand-over.
+       bench discards every sample in which a calibration control changes
+       while its calibrated or assisting stage works, or in the period
+       before.
    * - 14
      - M
      - The level bus settles in about 4 ns, not well under a nanosecond.
      - The text was corrected.
-     - The ``ladder`` bench prints the level settling time.
+     - The ``convert`` bench reads the level bus at the end of both the
+       calibrated and the assisting stage's amplification. The ``ladder``
+       bench prints the level settling time (not covered in CI).
    * - 15
      - S
-     - No bench ran the calibration path on transistors, so a level mux that
-       latched on the wrong edge, or a wrong pn hand-over, passed every row.
+     - No bench ran the calibration path on transistors. When ``convert``
+       first did, every calibration sample gave y - r within 0.5 LSB, but
+       stages whose thresholds had moved to about +-200 mV could not see the
+       assisted residue of about 2 alpha1 T. The figure could not tell a
+       working calibration path from a blind backend, and the level and sign
+       of each sample were read but never checked.
      - ``convert`` runs cal3, cal2 and cal1 in turn, with lvl and pn launched
-       on the logic's clock edges and changed every sample, and counts the
-       error of the reconstructed y against r in ``max_error_lsb``.
-     - Row ``convert`` at every corner. In the tt run of this landing every
-       calibration sample gave y - r within 0.5 LSB, while the row missed on
-       normal conversions near full scale (listed in ``signoff/pending``).
+       on the logic's clock edges and changed every sample, and checks every
+       sample: the level bus against lvl within 1/128 of full scale, the
+       calibrated stage's residue against -pn T, the assisted residue against
+       twice the sum of the assisting stage's input and pn T, and the
+       backend's reconstruction against the assisted residue within one
+       backend step. The gain error of each calibrated stage is
+       fitted from its assisted residues, with both signs of every stage.
+     - Row ``convert`` at every corner, where a failed check fails the bench.
+       ``tests/test_convert_post.py`` has known answers for stages 1 and 3 in
+       both signs, and fails a swapped sign, a wrong level, an assisting
+       stage that does not cancel the level or floats, and a blind backend.
    * - 16
      - S
      - Loop stability was shown for stage 1 only, while stage 2 drives a
        lighter load with less margin and two OTA designs were never analysed.
-     - ``loop`` runs every stage with its own next-stage load, for both loops,
-       and reports the worst margins.
+     - ``loop`` runs each MDAC design with its own next-stage load, for both
+       loops, and reports the worst margins.
      - Rows ``phase_margin`` and ``cm_phase_margin``.
    * - 17
      - S
      - The start-up row passed with a dead OTA, because the output resets keep
        the outputs at vcm.
-     - ``startup`` reads the output common mode 1 us and 1.5 us after the
-       ramp, and reports a failing 999 mV unless stage 1 gives the right
-       residue for a 0.3 V input at both points.
-     - Row ``startup``, and ``tests/test_measure.py``, where a stage whose
-       outputs only sit at their reset level fails.
+     - The start-up figure fails unless stage 1 gives the right residue for
+       its known input.
+     - Row ``startup``, and ``tests/test_stage_benches.py``, where a stage
+       whose outputs only sit at their reset level fails.
+   * - 18
+     - S
+     - The CMFB reset its control node to vbp in every sampling phase, so it
+       was a proportional divider. The output common mode sank stage by stage
+       (0.556 to 0.448 V at tt, 0.10 to 0.25 V in stage 2 at ss_cold).
+     - An integrating two-phase SC CMFB that is never reset, with vbp from a
+       replica half-OTA servoed to vcm.
+     - Rows ``convert`` and ``settling`` at every corner. ``settle`` and
+       ``convert`` print the worst output common-mode error against vcm at
+       the end of amplification (``cm_error_mv``), ``convert`` over all six
+       stages.
+   * - 19
+     - S
+     - After the 2 us clock hold, the first conversions were off by up to
+       117 LSB at tt. The ramp's four "bands" were the first five
+       conversions of its four parts.
+     - Benches discard conversions until every stage's output common mode is
+       within 20 mV of its settled value, and print the count.
+     - ``convert`` and every ``ramp`` part place their inputs after a lead-in
+       of 12 conversions, measure the warm-up (``warmup_conversions``) and
+       fail when it is longer than the lead-in. Rows ``convert`` and
+       ``ramp``. ``tests/test_convert_post.py`` checks the count against a
+       known decay, with the slowest stage in either order.
+   * - 20
+     - S
+     - A four-input StrongARM's threshold scales with the input common mode:
+       +133 mV at 0.555 V (stage 2), about +200 mV at 0.49 V (stage 3), which
+       uses up the redundancy.
+     - Thresholds within 50 mV of +-Vref/4 at every corner, at each stage's
+       real common mode.
+     - Row ``convert`` at every corner, with every stage's output common mode
+       in ``cm_error_mv``. The ``comparator`` bench prints the thresholds at
+       0.58, 0.60 and 0.62 V of input common mode at ss_cold (not covered in
+       CI).
+   * - 21
+     - S
+     - Stage 1 settled with tau = 3.9 ns at ss_hot (0.357 %). The CMFB cut
+       the load current by 23 % and the positive output sat past the
+       cascode's saturation edge.
+     - Fix the common mode first, cut the CMFB capacitors, then add about
+       25 % current within the power budget.
+     - Row ``settling`` at ss_hot.
+   * - 22
+     - S
+     - Bootstrapping every switch at 0.4 to 0.8 V took 17 drivers an MDAC,
+       two thirds of the converter's devices, while a plain NMOS conducts
+       2.1 mS at 0.4 V and a PMOS 1.6 mS at 0.8 V at ss_cold.
+     - Only the input, vcm and output-reset switches are bootstrapped (at
+       most five drivers an MDAC). vrefn and vln take plain NMOS, vrefp and
+       vlp plain PMOS.
+     - ``benches/device_count.py`` against 2,000 MOS, and
+       ``conversion_cpu_s`` from ``convert``. Rows ``settling`` and
+       ``convert`` at ss_cold.
+   * - 23
+     - S
+     - The bootstrap driver grounded its boost plate while the gate was still
+       at vin + vdd, so 1.35 V stood across a gate at ff_cold.
+     - Disconnect from vin, take the bottom plate to vss with the gate still
+       on the top plate, then discharge the gate through a series NMOS.
+     - ``settle`` prints the stress margin of stage 1's drivers and switches
+       at every corner (``stress_margin_v``). The ``bootstrap`` bench prints
+       it at ff_cold (not covered in CI).
+   * - 24
+     - S
+     - ``swing`` drove the OTAs from ideal sources and held their common mode
+       with a gain-20 behavioural servo. At the real ss_hot common mode the
+       room was about 0.29 Vpp a side against the 0.4 V row.
+     - Swing is measured on each OTA inside its MDAC with its own CMFB, on a
+       residue staircase.
+     - Row ``ota_swing``.
+   * - 25
+     - S
+     - A plain SC CMFB settles at vcm + d, where d is the load-gate voltage
+       that the OTA needs minus vbp (28 mV in the first cut gives +34 mV in
+       stage 1 and +58 mV in stage 2).
+     - vbp from a replica half-OTA servoed to vcm, so the SC CMFB corrects
+       only mismatch.
+     - ``cm_error_mv`` from ``settle`` and ``convert``. ``loop`` prints the
+       replica servo's margin and ``startup`` starts it from zero.
+   * - 26
+     - S
+     - With 2 pF of load gates on cmc and refresh capacitors of Cc/4, the
+       CMFB converges by 0.92 a period, so a 50 mV start leaves 28 mV after
+       1 us against the 20 mV start-up row.
+     - An error amplifier between the SC node and the load gates, or larger
+       refresh capacitors driving a fraction of each load, for 0.7 a period
+       or less at every corner.
+     - Row ``startup``. ``settle`` prints the convergence factor from a
+       known kick of stage 1's control node.
+   * - 27
+     - S
+     - The stage's own input switches open 0.3 to 0.6 ns after the strobe and
+       inject about 20 fC a side into the previous stage's output while the
+       comparator may still be deciding at ss_cold.
+     - Decisions land at least 0.3 ns before that disturbance at ss_cold,
+       through a later edge of the input switches.
+     - Row ``convert`` at ss_cold. The ``comparator`` bench prints the
+       decision time at ss_cold and the ``decoder`` bench the delay of the
+       input switches' edge (not covered in CI).
+   * - 28
+     - M
+     - The CMFB loop broken at cmc alone has a DC gain of about 0.31, because
+       the path through the top plates dominates the common-mode loop.
+     - The common-mode stability row is taken on the whole output
+       common-mode loop, broken at the outputs. A loop that never reaches
+       unity where it must is a failure, not a skip.
+     - Row ``cm_phase_margin``. The loop broken at cmc alone is printed.
+   * - 29
+     - M
+     - A 10 um top-plate reset switch at 0.46 V with the whole 1.34 pF top
+       plate gives 1.5 ns, and at 9 MHz about -54 dBc of third harmonic from
+       the skew between comparators and MDAC.
+     - The top-plate reset is sized for the whole top plate, 40 um or more
+       in stages 1 and 2. Changed after case 33: 20 um with a 10 um dummy,
+       0.3 ns with the whole top plate at ss_cold.
+     - Stretch row ``sndr_9mhz``, which waits for the model (not built yet).
+
+
+Review of the common-mode feedback as built
+-------------------------------------------
+
+The plan allowed an error amplifier between the switched-capacitor node and the
+load gates. As built, about half of each OTA load takes vbp from the replica
+servo and the rest takes cmc. Two sense capacitors of one unit tie the outputs
+to a sense node that is reset to vcm while the outputs are reset, in place of
+refresh capacitors. A source-degenerated error amplifier compares the sense
+node with vcm and integrates onto cmc. The reviewer worked the cases below
+through that description and the plan, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 4 30 26 36
+
+   * - No.
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 30
+     - S
+     - The error amplifier integrates its own offset through the sampling
+       phase too, so the output common-mode error is about 2.8 times its
+       offset. With 3.5 mV sigma, one stage in three mismatch samples passes
+       20 mV about one time in two. The same current rails cmc over a long
+       clock hold.
+     - The input pair was made 8/1 um with 4/4 um tails and a PMOS mirror of
+       16.8/1.2 um, about 1.4 mV sigma. Gating the amplifier's output to the
+       amplification phase was not adopted, because its switch would kick
+       cmc at every phase edge.
+     - ``cm_error_mv`` from ``convert`` at every corner; the warm-up count
+       after the 2 us hold. The mismatch samples of ``convert`` judge the
+       codes, not the common mode.
+   * - 31
+     - S
+     - A quarter of the load on cmc gives too little authority against the
+       replica's single-finger mismatch (about 6 % sigma of load current) and
+       the incoming common-mode error.
+     - Half of each load in ota_front, two fifths in ota_middle and two
+       thirds in ota_back take cmc. The loop gain a period does not change,
+       because cmc's capacitance is those same gates.
+     - ``convert`` and ``convert_mismatch`` at every corner.
+   * - 32
+     - S
+     - The loop gain a period was not derived for any stage or corner, and
+       the two-stage runs rang at ss_cold.
+     - The ringing came from top-plate charge dumped into a 3 pF vcmi, which
+       coupled the two phase groups. vcmi has 20 pF, and the amplifiers are
+       degenerated to about 50, 16 and 9 uS in the front, middle and back
+       stages.
+     - ``settle`` prints the factor a period from a known kick of stage 1's
+       control node (``cmfb_factor``); ``convert`` prints the warm-up count.
+   * - 33
+     - S
+     - The half-size dummy of a 40 um top-plate reset adds about 60 fF to each
+       top plate, so tau at ss_hot grows by 5 % and settling fails.
+     - 20 um reset switches with 10 um dummies on the complement of their own
+       early phase.
+     - Row ``settling`` at ss_hot.
+   * - 34
+     - M
+     - A 4/1 um pair with its gates at 0.6 V sits in moderate inversion at
+       ss_cold, with its tails at the edge of saturation.
+     - The pair is 8/1 um, and the servo pair in ``bias`` 16/0.5 um. Resetting
+       the sense node to a level near 0.8 V was not adopted.
+     - ``convert`` and ``settle`` at ss_cold.
+   * - 35
+     - M
+     - The 36 kohm from rep to the filtered copy of vcm drags the servo's
+       own reference at power-up and adds the filter resistance to its
+       offset.
+     - The 36 kohm returns to vcm, and only the servo's reference input is
+       filtered.
+     - Row ``startup``.
+   * - 36
+     - M
+     - The power budget leaves out the error amplifiers, the replica and the
+       servo (about 0.15 mW).
+     - Counted in ``analog_power`` at tt.
+     - Row ``analog_power``.

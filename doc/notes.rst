@@ -255,3 +255,210 @@ Cause
 Fix
    The ``startup`` bench declares ``cm_error_mv`` with ``as_printed``. The
    row is then met at ss_hot (0.003 mV).
+
+Common-mode feedback that did not integrate
+-------------------------------------------
+
+Failure
+   In the first cut, the output common mode sank from stage to stage (0.556 V
+   in stage 1 to 0.448 V in stage 6 at tt, 0.10 to 0.25 V in stage 2 at
+   ss_cold), and the first conversions after the clock started were off by up
+   to 117 LSB.
+
+Cause
+   The CMFB node was reset to vbp in every sampling phase, so the loop was a
+   proportional divider whose set point was "load gate at vbp". A plain
+   switched-capacitor CMFB would still settle near vcm plus the difference
+   between the load-gate voltage that the OTA needs and vbp, and every stage
+   passes twice its input common-mode error on through Cs/Cf.
+
+Fix
+   vbp now comes from a replica half-OTA servoed to vcm in ``bias``. About half
+   of each OTA load takes vbp, the rest takes cmc, which an error amplifier in
+   each MDAC integrates from the sensed output common mode. The sense node is
+   reset to vcm while the outputs are, so the amplifier sees no error while
+   sampling and cmc holds its value between amplification phases.
+
+Replica off by the finger width
+-------------------------------
+
+Failure
+   With the input replica drawn as one 2 um finger and the OTA inputs as
+   10 um fingers, ota_front ran 330 uA a side instead of 200 uA (own two-stage
+   bench, tt).
+
+Cause
+   The kit's devices carry narrow-width effects, so equal current density needs
+   equal finger width, not only equal W/L.
+
+Fix
+   Every OTA and both replicas use one finger width per device (input 5 um,
+   cascodes 16 um, loads 21 um). The front OTA then carries 205 uA a side at tt.
+
+Common-mode loop ringing from period to period
+----------------------------------------------
+
+Failure
+   In the own two-stage bench (stage 1, stage 2, stage 3 as load, clock
+   generator, bias), the output common mode of stages 1 to 3 alternated in sign
+   from one period to the next, by up to 300 mV in stage 3, and a 5 uA error
+   amplifier in weak inversion needed ten periods to leave a rail.
+
+Cause
+   Three things together. The error amplifier removed more than the whole
+   error each period (loop gain a period near 1.7). Its weak-inversion input
+   limited its output to about 30 mV a period on 2.5 pF of gates. And the top
+   plates of one phase group dumped their charge into vcmi (3 pF) at every
+   reset, which moved vcmi by 10 mV and the next group's sampled common mode
+   with it, coupling the two groups.
+
+Fix
+   A source-degenerated error amplifier (about 50 uS in stages 1 and 2, 16 uS
+   in stage 3, 9 uS in stages 4 to 6, linear over the whole error range),
+   20 pF on vcmi, 10 pF on vbp, and a filtered vcm for the servo input. The
+   end-of-amplification common mode of stages 1 to 3 then settles within 10 mV
+   of vcm in five periods at tt, ss_hot and ff_cold.
+
+Sense node offset from refresh switches
+---------------------------------------
+
+Failure
+   With two sets of 37 fF refresh capacitors charged to zero and switched
+   across the sense capacitors, the sense node sat 3 to 15 mV away from the
+   output common mode, and the error amplifier regulated that offset instead
+   (own two-stage bench, ss_cold).
+
+Cause
+   About 0.5 fC of channel charge from each 1 um refresh switch lands on a
+   37 fF capacitor at every phase edge.
+
+Fix
+   The refresh capacitors were replaced by one small NMOS that resets the sense
+   node to vcm from the boosted gate of the output-reset switch, while the
+   outputs themselves sit on vcm. What is left is a constant offset of about
+   3 mV from that switch.
+
+ota_back short of 53 dB
+-----------------------
+
+Failure
+   With every OTA at the same current density as the bias replica, ota_back
+   gives the same DC gain as ota_front: 50.2 dB at tt, 47.8 dB at ss_hot and
+   51.5 dB at ss_cold (own DC sweep, outputs held at vcm by a behavioural
+   servo in that private deck only), against the 53 dB that keeps stages 4 to
+   6 within 0.8 % gain error.
+
+Cause
+   The gain of the telescopic stage is set by the intrinsic gain of its
+   0.6 um and 0.4 um devices at the density that the replica fixes.
+
+Attempts
+   1. NMOS cascodes at 1.2 um and PMOS cascodes at 0.8 um, W scaled alike:
+      51.2 dB at ss_hot, and about 1.2 pF of cascode gate at the input
+      drains, a pole near 70 MHz.
+   2. Cascodes at 1.8 um and 1.2 um: 52.7 dB at ss_hot, cascode pole near
+      30 MHz.
+   3. Cascodes at 2.4 um and 1.6 um: 53.6 dB at ss_hot, with about 4.6 pF at
+      the input drains, a pole far below the stage's unity-gain frequency of
+      about 80 MHz. Longer loads (1.2 um) lowered the gain and moved the
+      control node 130 mV from vbp.
+
+Fix
+   None adopted. ota_back keeps the densities and lengths of the other OTAs,
+   and the row stays in ``signoff/pending`` with its best figure. Gain
+   boosting of the back stages is the remaining way.
+
+Flash reading its input a step off
+----------------------------------
+
+Failure
+   In the first ``convert`` run of this cut at tt, the flash read stage 6's
+   output as near zero (F = 7 or 8) between -183 and +149 mV, so the backend
+   could not see the assisted residues of the calibration samples.
+
+Cause
+   When the fifteen flash comparators strobe, the channel charge of their
+   2 um2 inputs pulled stage 6's outputs down by 250 mV in common mode within
+   0.5 ns, and each four-input comparator's threshold moves with its input
+   common mode.
+
+Fix
+   Inputs of 1/0.2 um, which cut the drop to 80 mV, and 0.5 pF a side at the
+   flash inputs, which hold it near 25 mV (own stage-6 and flash bench at tt,
+   F now as ideal for -118 mV). In the converter at ss_hot and ss_cold the
+   outer thresholds still err by up to a step, and the calibration checks of
+   ``convert`` fail there.
+
+Stage 4 without level switches
+------------------------------
+
+Failure
+   With cal3 asserted, stage 4's residue was 0.08 times its input instead of
+   twice the sum of its input and the level, so the stage-3 gain error read
+   -4.3 %.
+
+Cause
+   The plan gave stages 4 to 6 no level switches, but stage 4 assists the
+   calibration of stage 3 and must take the level bus.
+
+Fix
+   ``mdac_back`` has the level switches again (plain, 4 and 6 um), since the
+   back stages share one design. Stage 3's gain error then read 1.39 % at tt.
+
+Supply ramp and clock edges stopping the solver
+-----------------------------------------------
+
+Failure
+   ``convert`` stopped with "timestep too small" at vrefp: at ss_cold after
+   131 ns of a 200 ns ramp (and 189 ns of a 300 ns one), and at ff_cold at the
+   clock edges at 2.3 and 2.5 us. gmin, itl4 = 100, reltol = 1e-4 and other
+   rshunt values did not help; the failure times were the same to the
+   picosecond.
+
+Cause
+   Not found. Just before the stop, nothing moved by more than a millivolt.
+   The stop in the ramp comes when the supply passes about 0.7 V while the
+   latches of the decoders come up.
+
+Fix
+   The converter benches ramp the supply in 4 ns, which passed at all four
+   corners, and run without KLU, which passed the ff_cold clock edge where KLU
+   stopped. Both cost nothing in accuracy. KLU's 7 to 9 % of CPU time is lost.
+
+Device voltage above VDD at the clock edges
+-------------------------------------------
+
+Failure
+   ``settle`` finds up to 1.266 V (tt), 1.161 V (ss_hot) and 1.375 V (ff_cold)
+   between two terminals of a stage-1 driver device, 55 to 81 mV above the
+   supply.
+
+Cause
+   The clock phase that enables the output-reset driver undershoots ground at
+   its falling edge, and the enable inverter's PMOS sees vdd plus that
+   undershoot between gate and source for a few tens of picoseconds. The
+   bootstrap path itself stays within VDD when held for 100 ps (``bootstrap``
+   bench, every corner).
+
+Fix
+   None yet. The row ``switch_stress`` judges the instantaneous peak and stands
+   in ``signoff/pending``.
+
+Back stages settling 15 to 25 mV high
+-------------------------------------
+
+Failure
+   In the converter, stages 4 and 5 settle 18 to 25 mV above vcm at the end of
+   amplification (tt to ss_hot), against 20 mV, and up to 70 mV around the
+   calibration hand-overs at ss_cold.
+
+Cause
+   Their output common mode dips by up to 100 mV in the first nanoseconds of
+   each amplification, when the small back capacitors take the switches'
+   charge, and the integrating CMFB drives the average of the phase to vcm,
+   not its end.
+
+Fix
+   None yet. The row ``output_cm`` stands in ``signoff/pending``. Integrating
+   only the second half of the phase, or less switch charge on the back
+   stages, are the next steps.
