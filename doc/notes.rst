@@ -462,3 +462,21 @@ Fix
    None yet. The row ``output_cm`` stands in ``signoff/pending``. Integrating
    only the second half of the phase, or less switch charge on the back
    stages, are the next steps.
+
+Stage benches stopping at ss_cold
+---------------------------------
+
+Failure
+   In the clean-clone CI run of commit 2a91328, ``settle`` stopped at ss_cold
+   with "timestep too small" at ibias, 154 ns into the clock hold, and the
+   ``loop`` bench's operating point failed at vrefp. Both passed at tt, ss_hot
+   and ff_cold, and ``startup`` and ``convert`` passed at ss_cold.
+
+Cause
+   Not found. The same class of stop as in the converter's supply ramp, and
+   the kit's rhigh resistors in ``bias`` warn that their voltage exceeds the
+   model's vmax while the operating point is searched.
+
+Fix
+   None yet. The rows that these benches judge at ss_cold stand in
+   ``signoff/pending`` as not measured.

@@ -32,29 +32,34 @@ layout are not built yet, and their rows stand in `signoff/pending`.
 
 Every figure below is on the schematic (transistors with estimated wire loads), from
 `signoff sim signoff/pipeadc.toml BENCH --corner CORNER --samples 0` runs of the
-circuit of commit 40ebc2d (the converter benches at tt, ss_hot and ss_cold ran with
-KLU, which the benches no longer use; ff_cold ran without it). CI's own `signoff run`
+circuit of commit 40ebc2d, and from the clean-clone `.ci/run` of commit 2a91328 where a
+cell says so (the converter benches at tt, ss_hot and ss_cold ran with KLU, which the
+benches no longer use; ff_cold ran without it). CI's own `signoff run`
 of this landing decides. The limits are the specification's, and the last three rows
 are the project's own. Rows that are missed stand in `signoff/pending` with their
 reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| settling (stage-1 residue 22 ns into amplification) | at most 0.1 % | 0.0056 % | 0.032 % | see CI | 0.0058 % | met where run |
-| startup (output CM 1 us after the ramp) | at most 20 mV | 0.034 mV | see CI | see CI | see CI | met at tt |
-| ota_swing (per side, 1.08 V, -40 and 85 C) | at least 0.4 V | 0.399 V (85 C) | see CI | see CI | see CI | missed |
-| convert (uncalibrated codes, DC inputs) | at most 24 LSB | 7.2 LSB | no figure | no figure | see CI | met at tt |
+| settling (stage-1 residue 22 ns into amplification) | at most 0.1 % | 0.0056 % | 0.032 % | not measured (CI) | 0.0058 % | met where measured |
+| startup (output CM 1 us after the ramp) | at most 20 mV | 0.034 mV | 0.256 mV (CI) | 0.467 mV (CI) | 0.001 mV (CI) | met |
+| ota_swing (per side, 1.08 V, -40 and 85 C, CI) | at least 0.4 V | 0.398 V (85 C), 0.492 V (-40 C) | 0.404 V, 0.492 V | 0.404 V, 0.492 V | 0.396 V, 0.487 V | missed |
+| convert (uncalibrated codes, DC inputs) | at most 24 LSB | 7.2 LSB | no figure | no figure | 5.4 LSB | met at tt and ff_cold |
 | ramp (64 conversions at tt) | at most 24 LSB | 6.3 LSB | | | | met |
 | analog_power (tt) | at most 2.5 mW | 1.859 mW | | | | met |
-| output_cm (worst stage after warm-up) | at most 20 mV | 24.3 mV | 46.9 mV | 70.4 mV | see CI | missed |
-| cmfb_convergence (left a period after a kick) | at most 0.7 | 0.169 | 0.204 | see CI | 0.126 | met where run |
-| switch_stress (VDD less the largest device voltage) | at least 0 V | -0.066 V | -0.081 V | see CI | -0.055 V | missed |
-| phase_margin, cm_phase_margin, convert_mismatch | see the specification | see CI | see CI | see CI | see CI | |
+| output_cm (worst stage after warm-up) | at most 20 mV | 24.3 mV | 46.9 mV | 70.4 mV | 22.6 mV | missed |
+| cmfb_convergence (left a period after a kick) | at most 0.7 | 0.169 | 0.204 | not measured (CI) | 0.126 | met where measured |
+| switch_stress (VDD less the largest device voltage) | at least 0 V | -0.066 V | -0.081 V | not measured (CI) | -0.055 V | missed |
+| phase_margin (worst differential loop) | at least 55 deg | 87.8 deg | 89.2 deg | not measured (CI) | 86.8 deg (CI) | met where measured |
+| cm_phase_margin (worst of the output CM, CMFB and replica-servo loops) | at least 45 deg | 85.8 deg | 86.1 deg | not measured (CI) | 84.0 deg (CI) | met where measured |
+| convert_mismatch (3 fixed-seed samples at tt) | at most 24 LSB | see CI | | | | |
 | sndr, sfdr, cal_fit, noise, model_agreement and their mismatch rows | see the specification | model not built | | | | pending |
 | logic_bench, logic_reset, cal_time, route, setup_slack, hold_slack | see the specification | logic not built | | | | pending |
 
 "No figure" means that the `convert` bench's calibration checks failed there, so it
-printed no figure. At tt, every stage of the whole converter delivered 2·vin - D·Vref
+printed no figure. "Not measured" means that the run stopped: at ss_cold, the settle run
+with "timestep too small" at ibias 154 ns into the clock hold, and the loop bench's
+operating point at vrefp. At tt, every stage of the whole converter delivered 2·vin - D·Vref
 within a few mV, the calibration samples read the level bus and sign that `lvl` and
 `pn` set, and the assisted residues gave gain errors of 1.64 % (stage 1), 1.65 %
 (stage 2) and 1.39 % (stage 3), all seen by the backend within one of its steps. At
@@ -66,7 +71,7 @@ steps, because the flash's outer thresholds still move with its input common mod
 |---|---|---|
 | MOS devices in the whole converter | 1,808 (plan: 2,000) | `python3 benches/device_count.py` |
 | CPU time of one conversion at tt | 27.9 s of one core (plan floor: 20 s) | the `convert` run at tt above, 1,449 s over 52 clocked periods, with the machine shared by eight runs |
-| warm-up after a 2 us clock hold | 9 conversions at tt, 10 at ss_hot, 11 at ss_cold | `convert`, counted until every stage's output common mode is within 20 mV of its settled value |
+| warm-up after a 2 us clock hold | 9 conversions at tt, 10 at ss_hot, 11 at ss_cold, 8 at ff_cold | `convert`, counted until every stage's output common mode is within 20 mV of its settled value |
 
 Until the model gives the typical alphas, the coefficient registers of the code
 correction reset to zero, so "uncalibrated" here means no correction at all.
