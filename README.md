@@ -44,7 +44,7 @@ reason.
 | settling (stage-1 residue 22 ns into amplification) | at most 0.1 % | 0.0056 % | 0.032 % | not measured (CI) | 0.0058 % | met where measured |
 | startup (output CM 1 us after the ramp) | at most 20 mV | 0.034 mV | 0.256 mV (CI) | 0.467 mV (CI) | 0.001 mV (CI) | met |
 | ota_swing (per side, 1.08 V, -40 and 85 C, CI) | at least 0.4 V | 0.398 V (85 C), 0.492 V (-40 C) | 0.404 V, 0.492 V | 0.404 V, 0.492 V | 0.396 V, 0.487 V | missed |
-| convert (uncalibrated codes, DC inputs) | at most 24 LSB | 7.2 LSB | no figure | no figure | 5.4 LSB | met at tt and ff_cold |
+| convert (uncalibrated codes, DC inputs) | at most 24 LSB | 7.2 LSB | no figure | not measured (CI) | 5.4 LSB | met at tt and ff_cold |
 | ramp (64 conversions at tt) | at most 24 LSB | 6.3 LSB | | | | met |
 | analog_power (tt) | at most 2.5 mW | 1.859 mW | | | | met |
 | output_cm (worst stage after warm-up) | at most 20 mV | 24.3 mV | 46.9 mV | 70.4 mV | 22.6 mV | missed |
@@ -52,14 +52,14 @@ reason.
 | switch_stress (VDD less the largest device voltage) | at least 0 V | -0.066 V | -0.081 V | not measured (CI) | -0.055 V | missed |
 | phase_margin (worst differential loop) | at least 55 deg | 87.8 deg | 89.2 deg | not measured (CI) | 86.8 deg (CI) | met where measured |
 | cm_phase_margin (worst of the output CM, CMFB and replica-servo loops) | at least 45 deg | 85.8 deg | 86.1 deg | not measured (CI) | 84.0 deg (CI) | met where measured |
-| convert_mismatch (3 fixed-seed samples at tt) | at most 24 LSB | see CI | | | | |
+| convert_mismatch (3 fixed-seed samples at tt, CI) | at most 24 LSB | no figure (normal codes within 13.8 and 8.2 LSB in samples 1 and 2) | | | | missed |
 | sndr, sfdr, cal_fit, noise, model_agreement and their mismatch rows | see the specification | model not built | | | | pending |
 | logic_bench, logic_reset, cal_time, route, setup_slack, hold_slack | see the specification | logic not built | | | | pending |
 
 "No figure" means that the `convert` bench's calibration checks failed there, so it
 printed no figure. "Not measured" means that the run stopped: at ss_cold, the settle run
-with "timestep too small" at ibias 154 ns into the clock hold, and the loop bench's
-operating point at vrefp. At tt, every stage of the whole converter delivered 2·vin - D·Vref
+with "timestep too small" at ibias 154 ns into the clock hold, the loop bench's
+operating point at vrefp, and the convert run at vrefp 12 ns after its start. At tt, every stage of the whole converter delivered 2·vin - D·Vref
 within a few mV, the calibration samples read the level bus and sign that `lvl` and
 `pn` set, and the assisted residues gave gain errors of 1.64 % (stage 1), 1.65 %
 (stage 2) and 1.39 % (stage 3), all seen by the backend within one of its steps. At
@@ -70,7 +70,7 @@ steps, because the flash's outer thresholds still move with its input common mod
 | Figure | Value | Source |
 |---|---|---|
 | MOS devices in the whole converter | 1,808 (plan: 2,000) | `python3 benches/device_count.py` |
-| CPU time of one conversion at tt | 27.9 s of one core (plan floor: 20 s) | the `convert` run at tt above, 1,449 s over 52 clocked periods, with the machine shared by eight runs |
+| CPU time of one conversion at tt | 27.9 s of one core (plan floor: 20 s), 35.5 s in the CI run | the `convert` run at tt above, 1,449 s over 52 clocked periods with KLU and the machine shared by eight runs; the CI run without KLU on a loaded machine |
 | warm-up after a 2 us clock hold | 9 conversions at tt, 10 at ss_hot, 11 at ss_cold, 8 at ff_cold | `convert`, counted until every stage's output common mode is within 20 mV of its settled value |
 
 Until the model gives the typical alphas, the coefficient registers of the code
