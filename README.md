@@ -71,6 +71,7 @@ steps, because the flash's outer thresholds still move with its input common mod
 |---|---|---|
 | MOS devices in the whole converter | 1,808 (plan: 2,000) | `python3 benches/device_count.py` |
 | CPU time of one conversion at tt | 27.9 s of one core (plan floor: 20 s), 35.5 s in the CI run | the `convert` run at tt above, 1,449 s over 52 clocked periods with KLU and the machine shared by eight runs; the CI run without KLU on a loaded machine |
+| CI wall time on 8 cores | 73 min (428 min of CPU), over the 45 min aim; its verdict was SIGNOFF FAIL only because four rows not measured at ss_cold and the planted fault were not yet in `signoff/pending` | clean-clone `.ci/run` of commit 2a91328 |
 | warm-up after a 2 us clock hold | 9 conversions at tt, 10 at ss_hot, 11 at ss_cold, 8 at ff_cold | `convert`, counted until every stage's output common mode is within 20 mV of its settled value |
 
 Until the model gives the typical alphas, the coefficient registers of the code
