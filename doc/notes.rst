@@ -437,8 +437,8 @@ Cause
    The clock phase that enables the output-reset driver undershoots ground at
    its falling edge, and the enable inverter's PMOS sees vdd plus that
    undershoot between gate and source for a few tens of picoseconds. Counting
-   only voltages held for 100 ps (the stage-bench helper's uncommitted
-   variant of ``settle``) still leaves -0.033 to -0.051 V, at the enable
+   only voltages held for 100 ps (a variant of
+   ``settle`` that is not in this landing) still leaves -0.033 to -0.051 V, at the enable
    inverter of the input-sampling drivers, where sin is coupled above vdd
    through the bottom-plate switch until the decoder pulls it back. The
    bootstrap path itself stays within VDD when held for 100 ps (``bootstrap``
