@@ -1,7 +1,7 @@
 MDAC and bias servo loop margins, written by benches/make_loop.py
 .include cells/stage.sp
 .include cells/flash4.sp
-.param per=50n edge=100p ramp=200n hold=1u
+.param per=50n edge=100p ramp=4n hold=1u
 
 * Every MDAC is held in amplification with decision 0, loaded by the next
 * stage's MDAC and comparators while they sample, or by the flash. Its loops are
@@ -278,6 +278,10 @@ rh59 xdut_stage6.xbbm.x h59a 1e12 ac=1e12
 vh59 h59a 0 dc 0
 
 .option method=gear reltol=1e-3
+* Ramps of 20 ns and longer stop with "timestep too small" at ss_cold while the
+* logic comes up, so the supply ramps in 4 ns, and 100 Gohm from every node to
+* ground gives floating switch and latch nodes a path while it is off.
+.option rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale
@@ -305,7 +309,7 @@ save v(xdut_stage1.tp) v(xdut_stage1.tn) v(xdut_stage1.cms) v(xdut_stage1.xbam.c
 + i(vdp_stage6) i(vdn_stage6) i(vcl_stage6)
 
 * settle bias, CMFB and drivers with the clock running, and stop late in an amplification
-tran 0.5n 2.196u 0 2n uic
+tran 0.5n 2.0u 0 2n uic
 
 * hold every floating node at its offset at the end of the run
 let hold = v(xdut_stage1.tp)

@@ -148,7 +148,7 @@ def control_lines():
         *wrapped(["save"] + saved()),
         "",
         "* settle bias, CMFB and drivers with the clock running, and stop late in an amplification",
-        "tran 0.5n 2.196u 0 2n uic",
+        "tran 0.5n 2.0u 0 2n uic",
         "",
         "* hold every floating node at its offset at the end of the run",
     ]
@@ -205,7 +205,7 @@ def deck_lines():
         "MDAC and bias servo loop margins, written by benches/make_loop.py",
         ".include cells/stage.sp",
         ".include cells/flash4.sp",
-        ".param per=50n edge=100p ramp=200n hold=1u",
+        ".param per=50n edge=100p ramp=4n hold=1u",
         "",
         *[f"* {line}" for line in textwrap.wrap(NOTE, 78)],
         "",
@@ -249,7 +249,11 @@ def deck_lines():
     lines += ["* hold floating nodes, set after the transient run"]
     for node, name, follows in holds():
         lines += hold_lines(node, name, follows)
-    lines += ["", ".option method=gear reltol=1e-3"]
+    lines += ["", ".option method=gear reltol=1e-3",
+              "* Ramps of 20 ns and longer stop with \"timestep too small\" at ss_cold while the",
+              "* logic comes up, so the supply ramps in 4 ns, and 100 Gohm from every node to",
+              "* ground gives floating switch and latch nodes a path while it is off.",
+              ".option rshunt=1e10"]
     return lines + control_lines()
 
 

@@ -1,6 +1,6 @@
 Stage 1 residue settling
 .include cells/stage.sp
-.param per=50n edge=100p ramp=200n hold=2u warm=14 stretch=150n
+.param per=50n edge=100p ramp=4n hold=2u warm=14 stretch=150n
 .param start={ramp+hold} first={warm+3} restart={start+first*per+stretch}
 .param kick={restart+3*per+per/4}
 
@@ -71,6 +71,10 @@ xwln vln 0 cparasitic c=20f
 ikick 0 xstage1.cm pulse(0 40u {kick} {edge} {edge} {0.5n-edge} 1 1)
 
 .option method=gear reltol=3e-4
+* Ramps of 20 ns and longer stop with "timestep too small" at ss_cold while the
+* logic comes up, so the supply ramps in 4 ns, and 100 Gohm from every node to
+* ground gives floating switch and latch nodes a path while it is off.
+.option rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale
@@ -88,7 +92,7 @@ save v(o1p) v(o1n) v(o2p) v(o2n) v(p1) v(p2) v(p1e) v(p2e) v(vcm) v(vdd) v(vbp) 
 * start from zero and stop 10 periods after the stretched phase
 * Every node starts at zero with the supply, so no switched-capacitor node
 * needs a hold for an operating point.
-tran 0.1n 3.70u 0 2n uic
+tran 0.1n 3.504u 0 2n uic
 wrdata settle.dat v(o1p) v(o1n) v(o2p) v(o2n) v(p1) v(p2) v(p1e) v(p2e) v(vcm) v(vdd) v(vbp) v(xstage1.cm)
 + @ikick[current] v(vinn) v(vinp) v(xstage1.amid) v(xstage1.bmid) v(xstage1.sin) v(xstage1.xmdac.ban)
 + v(xstage1.xmdac.bap) v(xstage1.xmdac.bbn) v(xstage1.xmdac.bbp) v(xstage1.xmdac.cms)

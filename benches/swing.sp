@@ -1,6 +1,6 @@
 OTA swing inside each MDAC
 .include cells/stage.sp
-.param per=50n edge=100p ramp=200n hold=2u warm=6 up=36
+.param per=50n edge=100p ramp=4n hold=2u warm=6 up=36
 .param start={ramp+hold} low={start+(warm-0.25)*per} high={low+up*per}
 
 * ramp supply, bias current and references together
@@ -70,6 +70,10 @@ xwp2 p2 0 cparasitic c=40f
 xws2 s2 0 cparasitic c=20f
 
 .option method=gear reltol=3e-4
+* Ramps of 20 ns and longer stop with "timestep too small" at ss_cold while the
+* logic comes up, so the supply ramps in 4 ns, and 100 Gohm from every node to
+* ground gives floating switch and latch nodes a path while it is off.
+.option rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale
@@ -77,7 +81,7 @@ set wr_vecnames
 save v(p2) v(p2e) v(vdd) v(inp) v(inn) v(frontp) v(frontn) v(xfront.tp) v(xfront.tn)
 + v(middlep) v(middlen) v(xmiddle.tp) v(xmiddle.tn) v(backp) v(backn) v(xback.tp) v(xback.tn)
 * stop just after the top of the staircase
-tran 0.1n 4.37u 0 2n uic
+tran 0.1n 4.174u 0 2n uic
 wrdata swing.dat v(p2) v(p2e) v(vdd) v(inp) v(inn) v(frontp) v(frontn) v(xfront.tp) v(xfront.tn)
 + v(middlep) v(middlen) v(xmiddle.tp) v(xmiddle.tn) v(backp) v(backn) v(xback.tp) v(xback.tn)
 .endc

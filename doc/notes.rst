@@ -482,5 +482,9 @@ Cause
    model's vmax while the operating point is searched.
 
 Fix
-   None yet. The rows that these benches judge at ss_cold stand in
-   ``signoff/pending`` as not measured.
+   The stage benches (``settle``, ``loop`` and ``swing``) now ramp the supply
+   in 4 ns and set rshunt to 1e10, as the converter benches do. With that,
+   ``signoff sim`` ran ``settle`` at ss_cold (0.00016 %, CMFB factor 0.218)
+   and ``loop`` at ss_cold (89.5 deg differential, 75.8 deg common mode,
+   the replica servo). ``settle`` at tt gave the same figures as with the
+   200 ns ramp (0.00559 %).
