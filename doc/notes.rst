@@ -488,3 +488,19 @@ Fix
    and ``loop`` at ss_cold (89.5 deg differential, 75.8 deg common mode,
    the replica servo). ``settle`` at tt gave the same figures as with the
    200 ns ramp (0.00559 %).
+
+Common-mode loop passing 180 degrees above unity
+------------------------------------------------
+
+Failure
+   The ``loop`` bench warns that the whole output common-mode loop of each
+   stage, broken at the outputs with cmc held, passes 180 degrees near 20 MHz
+   where its gain is already below unity. Its phase margin alone (above
+   45 deg at every corner) therefore does not show stability.
+
+Cause
+   Not analysed yet.
+
+Fix
+   None yet. The converter runs show no common-mode oscillation, which is
+   the only evidence so far.
