@@ -502,5 +502,5 @@ Cause
    Not analysed yet.
 
 Fix
-   None yet. The converter runs show no common-mode oscillation, which is
-   the only evidence so far.
+   None yet. No transient run was searched for a common-mode oscillation
+   near 20 MHz.
