@@ -10,7 +10,7 @@ xi2p x2 x1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3
 * late clock copies through an RC, clkb in x3 and clk in x4
 * The RC sets most of the early-phase lead, because gate delays alone spread 2.4x
 * between ff_cold and ss_hot and the lead may only spread 2.5x.
-xrl clk rl vss rppd w=0.5u l=10u
+xrl clk rl vss rppd w=0.5u l=13u
 xcl rl vss cap_cmim w=5u l=5u
 xi3n x3 rl vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.225p ad=0.225p ps=2.1u pd=2.1u
 xi3p x3 rl vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.4u pd=2.4u
@@ -51,11 +51,17 @@ xd2bn f2 f2a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u 
 xd2bp f2 f2a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.36p ad=0.36p ps=3u pd=3u
 
 * phase 1 drivers
-xm1n j1 n1 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xm1p j1 n1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
+* The output devices of p1 have gates of their own, each switched on fast and off slowly,
+* so the device that holds the line is still on while the other gate swings. With one
+* shared gate, the edge coupling of the 64 um PMOS drove p1 60 to 80 mV past the rails.
+* The split speeds the fall of p1, so xrl is 13 um long to keep the early lead at ff_cold.
+xm1n j1 n1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xm1p j1 n1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xm1sn j1n n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xm1sp j1n n1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xm1cn h1 j1 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xm1cp h1 j1 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
-xo1n p1 j1 vss vss sg13_lv_nmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u pd=28.6u
+xo1n p1 j1n vss vss sg13_lv_nmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u pd=28.6u
 xo1p p1 j1 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=1 as=19.2p ad=19.2p ps=128.6u pd=128.6u
 xo1cn p1b h1 vss vss sg13_lv_nmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u pd=28.6u
 xo1cp p1b h1 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=1 as=19.2p ad=19.2p ps=128.6u pd=128.6u
@@ -70,12 +76,14 @@ xo1ecp p1eb g1 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=1 as=19.2p ad=19.2p ps=128.
 xo1sn s1 g1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 xo1sp s1 g1 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 as=5.4p ad=5.4p ps=36.6u pd=36.6u
 
-* phase 2 drivers
-xm2n j2 n2 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xm2p j2 n2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
+* phase 2 drivers, output gates split as in phase 1
+xm2n j2 n2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xm2p j2 n2 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xm2sn j2n n2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xm2sp j2n n2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xm2cn h2 j2 vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xm2cp h2 j2 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
-xo2n p2 j2 vss vss sg13_lv_nmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u pd=28.6u
+xo2n p2 j2n vss vss sg13_lv_nmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u pd=28.6u
 xo2p p2 j2 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=1 as=19.2p ad=19.2p ps=128.6u pd=128.6u
 xo2cn p2b h2 vss vss sg13_lv_nmos w=14u l=0.13u ng=1 as=4.2p ad=4.2p ps=28.6u pd=28.6u
 xo2cp p2b h2 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=1 as=19.2p ad=19.2p ps=128.6u pd=128.6u
@@ -105,6 +113,8 @@ xcw11 k1 vss cparasitic c=3f
 xcw12 k2 vss cparasitic c=3f
 xcw13 j1 vss cparasitic c=3f
 xcw14 j2 vss cparasitic c=3f
+xcw30 j1n vss cparasitic c=2f
+xcw31 j2n vss cparasitic c=2f
 xcw15 h1 vss cparasitic c=3f
 xcw16 h2 vss cparasitic c=3f
 xcw17 g1 vss cparasitic c=3f

@@ -369,3 +369,89 @@ through that description and the plan, without simulation.
        servo (about 0.15 mW).
      - Counted in ``analog_power`` at tt.
      - Row ``analog_power``.
+
+
+Review of the held common-mode sense
+------------------------------------
+
+In the converter, the output common mode of stages 4 to 6 dips by up to
+100 mV in the first nanoseconds of amplification, and the integrating CMFB
+set the average of the phase to vcm, so its end sat 15 to 25 mV high. The
+change put to review added a hold node ch between the sense node and the error
+amplifier, tracking during amplification and holding during sampling, and
+switched the amplifier's reference input between ch (amplification) and vcm
+(sampling), so that only the held end of amplification would be integrated.
+A reviewer with no part in it worked the cases below through the
+specification and that change, by hand and with one ngspice deck of the switch
+network at ss, 1.08 V, -40 and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 4 30 26 36
+
+   * - No.
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 37
+     - S
+     - The switches' charge on cms, ch and the reference node is not
+       balanced, so the end of amplification is regulated to -16 mV at ss,
+       1.08 V, and about -20 mV at 1.32 V.
+     - A 1/0.13 um dummy on cms and a dummy on ch. In a private three-stage bench (stages 4 to 6 and the flash, ss_hot)
+       the sampled-only loop with these dummies still settled at -18 to
+       -22 mV, because the reference input was pulled towards vcm through the
+       hold switch while the complementary phases crossed. The reference
+       switching was then dropped: the amplifier's reference stays on vcm,
+       ch holds the end of amplification through the sampling phase, and the
+       loop stays continuous while amplifying. That halves the error of the
+       dip rather than removing it.
+     - ``cm_error_mv`` from ``convert`` at every corner.
+   * - 38
+     - S
+     - With the reference switched, the error amplifier's offset reaches the
+       output 3.17 times (2.27 before), 18.6 mV at 3 sigma in stages 4 to 6.
+     - Not needed once the reference stays on vcm: the amplifier integrates
+       its offset through both phases, as before the change.
+     - ``cm_error_mv`` from ``convert``. The mismatch samples of ``convert``
+       judge the codes, not the common mode.
+   * - 39
+     - M
+     - As a sampled loop with the hold, the correction acts one period late,
+       the factor a period cannot fall below 0.48, and the loop rings above a
+       loop gain of about 1.2 and is unstable above 2.5. A private run with
+       twice the transconductance alternated the common mode of stage 4 by
+       +-120 mV from period to period.
+     - The adopted form keeps the continuous integration during
+       amplification, which set the first cut's factor of 0.13 to 0.22, and
+       adds the held value during sampling at the same transconductance.
+     - ``convert`` prints the warm-up count; ``loop`` judges the whole
+       output common-mode loop of every stage.
+   * - 40
+     - M
+     - With the reference switched, the reference node floats 16.5 mV off
+       vcm through the non-overlap gap, so the error moves with the gap.
+     - Not applicable once the reference stays on vcm.
+     - None needed.
+   * - 41
+     - M
+     - With the clock stopped in amplification, the loop drifts with the
+       amplifier's offset, and recovery takes about ten periods.
+     - The converter benches hold the clock 2 us and measure the warm-up
+       count. The datasheet will give the invalid conversions after a clock
+       hold.
+     - ``convert`` warm-up count. The datasheet is not written yet.
+   * - 42
+     - M
+     - If the hold switch opens after the next stage's input switches, ch
+       captures their kick one for one.
+     - The hold switch is a PMOS on pab, which opens early in pab's rise,
+       before the next stage's delayed input-switch edge.
+     - Private three-stage bench at ss_hot: ch moved by about 4 mV at the
+       edge. Not covered in CI beyond ``cm_error_mv``.
+
+The reviewer found no failure in the tracking time of ch at ss, -40 C,
+1.08 V (tau about 1.9 ns), in 60 ps of skew between a switch and its dummy, in
+start-up from either rail, in the mismatch of the new switches, or in the
+device count.

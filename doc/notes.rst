@@ -434,19 +434,33 @@ Failure
    supply.
 
 Cause
-   The clock phase that enables the output-reset driver undershoots ground at
-   its falling edge, and the enable inverter's PMOS sees vdd plus that
-   undershoot between gate and source for a few tens of picoseconds. Counting
-   only voltages held for 100 ps (a variant of
-   ``settle`` that is not in this landing) still leaves -0.033 to -0.051 V, at the enable
-   inverter of the input-sampling drivers, where sin is coupled above vdd
-   through the bottom-plate switch until the decoder pulls it back. The
-   bootstrap path itself stays within VDD when held for 100 ps (``bootstrap``
-   bench, every corner).
+   The clock phases overshot both rails by about 60 mV at their edges, even
+   with the clock generator alone on 150 fF a line, because each output's
+   NMOS and 64 um PMOS shared one gate node: the device that should hold the
+   line was being switched off while the other one's gate coupling pushed it.
+   Once that was mended, about a dozen smaller mechanisms remain, each 20 to
+   54 mV past a rail for tens of picoseconds: sin lifted above vdd while its
+   two drivers boost, the enable inverters' outputs coupled through the gate
+   to well capacitance of the 12 um bottom-plate PMOS, the switch gate dragged
+   below ground at turn-on, and the bottom plate below ground.
+
+Attempts
+   1. Separate output gates in ``clock_generator``, each output device
+      switched on fast and off slowly, with the lead resistor lengthened to
+      keep the early lead at ff_cold. p1 now stays within -17 and +10 mV. The
+      margin became -0.054 V (tt), -0.057 V (ss_hot), -0.049 V (ff_cold) and
+      -0.060 V (ss_cold), now on the input-sampling driver's enable inverter.
+      Adopted.
+   2. Pull-ups on sin of 3 um instead of 1 um: the overshoot fell only from
+      51 to 40 mV, and at ss_hot sin fell 6 ps before pa instead of 0.34 ns.
+      Reverted.
+   3. A 2 um enable inverter PMOS and a 1 um xmxn in ``switch_bootstrap``:
+      about 1 mV gained, and the bootstrap bench's held margin at ff_cold went
+      from 0.000 to -0.001 V. Reverted.
 
 Fix
-   None yet. The row ``switch_stress`` judges the instantaneous peak and stands
-   in ``signoff/pending``.
+   Attempt 1 only. The row ``switch_stress`` judges the instantaneous peak
+   and stays in ``signoff/pending`` with these figures.
 
 Back stages settling 15 to 25 mV high
 -------------------------------------
@@ -458,14 +472,27 @@ Failure
 
 Cause
    Their output common mode dips by up to 100 mV in the first nanoseconds of
-   each amplification, when the small back capacitors take the switches'
-   charge, and the integrating CMFB drives the average of the phase to vcm,
-   not its end.
+   each amplification and recovers with the differential settling, as the
+   tail-less input pair draws more current while its differential input is
+   large. The integrating CMFB drives the average of the phase to vcm, not
+   its end. The reset switch of the sense node also left cms about 10 mV
+   below the output common mode at ss_hot.
 
 Fix
-   None yet. The row ``output_cm`` stands in ``signoff/pending``. Integrating
-   only the second half of the phase, or less switch charge on the back
-   stages, are the next steps.
+   In ``mdac_back`` a hold node between the sense node and the error
+   amplifier follows cms while amplifying and holds its last value while
+   sampling, so the end of amplification counts twice and the dip half as
+   much. The sense reset switch is 0.3 um instead of 1 um, with a dummy for
+   the hold switch's charge. A version that integrated only the held value
+   (reference switched between the hold node and vcm) settled 18 to 22 mV
+   low at ss_hot from the switches' charge, and rang from period to period
+   with twice the transconductance, so it was dropped (design review cases
+   37 to 42). In a private deck of stages 4 to 6 with the flash, clocked
+   after a 0.6 us hold, the end-of-amplification common mode of stages 4
+   and 5 moved from +16 to +25 mV to +8 to +13 mV at tt, +6 to +13 mV at
+   ss_hot and 0 to +5 mV at ss_cold, and stage 6 stayed within -17 and
+   +7 mV. Stages 1 to 3 keep the plain integrating CMFB (9.8 mV in
+   ``settle`` at tt).
 
 Stage benches stopping at ss_cold
 ---------------------------------
