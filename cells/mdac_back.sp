@@ -69,7 +69,7 @@ xmbvnn bbn blvnb vlp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=4.5
 * to zero would do the same with an offset of their switches' charge.
 xccp otap cms cap_cmim w=7.02u l=7.02u
 xccn otan cms cap_cmim w=7.02u l=7.02u
-xmcs cms gps vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=0.88u pd=0.88u  $ small, its charge offsets cms by 1 to 2 mV
+xmcs cms gps vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=0.88u pd=0.88u  $ small, leaves cms 2 to 5 mV below the outputs
 xmcd cms pa cms vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u  $ returns the charge that xmth takes from cms at turn-on
 
 * hold the end of amplification on ch
