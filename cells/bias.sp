@@ -25,13 +25,13 @@ xm12 vcn vcn vcny vss sg13_lv_nmos w=6u l=0.6u ng=1 as=1.44p ad=1.44p ps=6.5u pd
 xm13 vcny vcn vss vss sg13_lv_nmos w=1u l=0.8u ng=1 as=0.24p ad=0.24p ps=1.5u pd=1.5u  $ weak device, sets input Vds near 0.2 V
 
 * PMOS cascode gate
-xm14 vcpy vcp vdd vdd sg13_lv_pmos w=1.4u l=0.5u ng=1 as=0.34p ad=0.34p ps=1.9u pd=1.9u  $ weak device, sets load Vsd near 0.15 V
-xm15 vcp vcp vcpy vdd sg13_lv_pmos w=6u l=0.4u ng=1 as=1.44p ad=1.44p ps=6.5u pd=6.5u  $ cascode replica
+xm14 vcpy vcp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.48p ad=0.48p ps=2.5u pd=2.5u  $ weak device, sets load Vsd near 0.13 V at 85 C
+xm15 vcp vcp vcpy vdd sg13_lv_pmos w=12u l=0.4u ng=2 as=2.88p ad=2.88p ps=12.5u pd=12.5u  $ cascode replica
 
-* replica half-OTA, one finger of each OTA device
+* replica half-OTA, one input finger with its share of each OTA device
 xr1 rx vcmi vss vss sg13_lv_nmos w=5u l=0.6u ng=1 as=1.2p ad=1.2p ps=5.5u pd=5.5u
 xr2 rep vcn rx vss sg13_lv_nmos w=16u l=0.6u ng=1 as=3.84p ad=3.84p ps=16.5u pd=16.5u
-xr3 rep vcp ry vdd sg13_lv_pmos w=16u l=0.4u ng=1 as=3.84p ad=3.84p ps=16.5u pd=16.5u
+xr3 rep vcp ry vdd sg13_lv_pmos w=32u l=0.4u ng=2 as=7.68p ad=7.68p ps=32.5u pd=32.5u
 xr4 ry vbp vdd vdd sg13_lv_pmos w=21u l=0.6u ng=1 as=5.04p ad=5.04p ps=21.5u pd=21.5u
 * The resistor makes rep the fast node of the servo loop. It carries no current once rep sits at vcm.
 xrr rep vcm vss rhigh w=0.5u l=11u  $ about 36 kohm
@@ -44,11 +44,11 @@ xcf vcmf vss cap_cmim w=26u l=26u  $ 1 pF, 90 ns
 xa1 sa rep stail vss sg13_lv_nmos w=16u l=0.5u ng=1 as=3.84p ad=3.84p ps=16.5u pd=16.5u  $ weak inversion for gm
 xa2 vbp vcmf stail vss sg13_lv_nmos w=16u l=0.5u ng=1 as=3.84p ad=3.84p ps=16.5u pd=16.5u
 xa3 say sa vdd vdd sg13_lv_pmos w=21u l=0.6u ng=1 as=5.04p ad=5.04p ps=21.5u pd=21.5u  $ one load finger
-xa4 sa vcp say vdd sg13_lv_pmos w=16u l=0.4u ng=1 as=3.84p ad=3.84p ps=16.5u pd=16.5u  $ one cascode finger
-* A load finger and a cascode finger, diode-connected, give vbp for the 12.5 uA
+xa4 sa vcp say vdd sg13_lv_pmos w=32u l=0.4u ng=2 as=7.68p ad=7.68p ps=32.5u pd=32.5u  $ two cascode fingers
+* A load finger and two cascode fingers, diode-connected, give vbp for the 12.5 uA
 * of one input finger, so the servo corrects only what the replica adds.
 xa5 vby vbp vdd vdd sg13_lv_pmos w=21u l=0.6u ng=1 as=5.04p ad=5.04p ps=21.5u pd=21.5u
-xa6 vbp vcp vby vdd sg13_lv_pmos w=16u l=0.4u ng=1 as=3.84p ad=3.84p ps=16.5u pd=16.5u
+xa6 vbp vcp vby vdd sg13_lv_pmos w=32u l=0.4u ng=2 as=7.68p ad=7.68p ps=32.5u pd=32.5u
 
 * decoupling
 xc1 vcmi vss cap_cmim w=116u l=116u  $ 20 pF, because each top-plate reset dumps a few fC on vcmi

@@ -10,8 +10,8 @@ xm3 outn vcn xp vss sg13_lv_nmos w=48u l=0.6u ng=3 as=11.52p ad=11.52p ps=48.5u 
 xm4 outp vcn xn vss sg13_lv_nmos w=48u l=0.6u ng=3 as=11.52p ad=11.52p ps=48.5u pd=48.5u
 
 * PMOS cascodes
-xm5 outn vcp yn vdd sg13_lv_pmos w=48u l=0.4u ng=3 as=11.52p ad=11.52p ps=48.5u pd=48.5u  $ weak inversion, small Vsd at 1.08 V
-xm6 outp vcp yp vdd sg13_lv_pmos w=48u l=0.4u ng=3 as=11.52p ad=11.52p ps=48.5u pd=48.5u
+xm5 outn vcp yn vdd sg13_lv_pmos w=96u l=0.4u ng=6 as=23.04p ad=23.04p ps=96.5u pd=96.5u  $ weak inversion, small Vsd at 1.08 V
+xm6 outp vcp yp vdd sg13_lv_pmos w=96u l=0.4u ng=6 as=23.04p ad=23.04p ps=96.5u pd=96.5u
 
 * PMOS loads on the replica bias
 xm7 yn vbp vdd vdd sg13_lv_pmos w=21u l=0.6u ng=1 as=5.04p ad=5.04p ps=21.5u pd=21.5u

@@ -10,8 +10,8 @@ xm3 outn vcn xp vss sg13_lv_nmos w=256u l=0.6u ng=16 as=61.44p ad=61.44p ps=256.
 xm4 outp vcn xn vss sg13_lv_nmos w=256u l=0.6u ng=16 as=61.44p ad=61.44p ps=256.5u pd=256.5u
 
 * PMOS cascodes
-xm5 outn vcp yn vdd sg13_lv_pmos w=256u l=0.4u ng=16 as=61.44p ad=61.44p ps=256.5u pd=256.5u  $ weak inversion, small Vsd at 1.08 V
-xm6 outp vcp yp vdd sg13_lv_pmos w=256u l=0.4u ng=16 as=61.44p ad=61.44p ps=256.5u pd=256.5u
+xm5 outn vcp yn vdd sg13_lv_pmos w=512u l=0.4u ng=32 as=122.88p ad=122.88p ps=512.5u pd=512.5u  $ weak inversion, small Vsd at 1.08 V
+xm6 outp vcp yp vdd sg13_lv_pmos w=512u l=0.4u ng=32 as=122.88p ad=122.88p ps=512.5u pd=512.5u
 
 * PMOS loads on the replica bias
 xm7 yn vbp vdd vdd sg13_lv_pmos w=168u l=0.6u ng=8 as=40.32p ad=40.32p ps=168.5u pd=168.5u

@@ -10,8 +10,8 @@ xm3 outn vcn xp vss sg13_lv_nmos w=80u l=0.6u ng=5 as=19.2p ad=19.2p ps=80.5u pd
 xm4 outp vcn xn vss sg13_lv_nmos w=80u l=0.6u ng=5 as=19.2p ad=19.2p ps=80.5u pd=80.5u
 
 * PMOS cascodes
-xm5 outn vcp yn vdd sg13_lv_pmos w=80u l=0.4u ng=5 as=19.2p ad=19.2p ps=80.5u pd=80.5u  $ weak inversion, small Vsd at 1.08 V
-xm6 outp vcp yp vdd sg13_lv_pmos w=80u l=0.4u ng=5 as=19.2p ad=19.2p ps=80.5u pd=80.5u
+xm5 outn vcp yn vdd sg13_lv_pmos w=160u l=0.4u ng=10 as=38.4p ad=38.4p ps=160.5u pd=160.5u  $ weak inversion, small Vsd at 1.08 V
+xm6 outp vcp yp vdd sg13_lv_pmos w=160u l=0.4u ng=10 as=38.4p ad=38.4p ps=160.5u pd=160.5u
 
 * PMOS loads on the replica bias
 xm7 yn vbp vdd vdd sg13_lv_pmos w=63u l=0.6u ng=3 as=15.12p ad=15.12p ps=63.5u pd=63.5u

@@ -531,3 +531,42 @@ Cause
 Fix
    None yet. No transient run was searched for a common-mode oscillation
    near 20 MHz.
+
+OTA swing at 1.08 V and 85 C
+----------------------------
+
+Failure
+   The ``swing`` bench gave 0.398 V a side at tt and 0.396 V at ff_cold
+   (ota_back), and 0.404 V at ss_hot, at 1.08 V and 85 C, against 0.4 V.
+
+Cause
+   The top of the stack runs out first. As an output rises, its PMOS cascode
+   leaves saturation while the NMOS cascode on the falling side still has
+   60 mV of margin. At 85 C the cascode needs 0.158 V at 12.5 uA on a 16 um
+   finger, and the loads already sit at the edge of saturation.
+
+Fix
+   Every PMOS cascode, in the OTAs and in the replicas in ``bias``, has twice
+   its 16 um fingers, so it runs at half the density (0.144 V saturation
+   voltage). The weak device that sets vcp is 2 um instead of 1.4 um, so the
+   loads keep their margin. ``signoff sim ... swing`` then gave 0.428 V (tt),
+   0.426 V (ff_cold) and 0.434 V (ss_hot) at 1.08 V and 85 C, and 0.523 V or
+   more at -40 C, with the DC gain 0.3 to 0.6 dB higher. Settling at ss_hot
+   went from 0.032 % to 0.048 %, and the unity-gain frequencies fell by 6 to
+   10 %.
+
+Wide fingers outside the model
+------------------------------
+
+Failure
+   In a private DC deck, 42 um load fingers moved vbp by 100 mV, and 32 um
+   cascode fingers changed how the vcp generator behaves with temperature.
+
+Cause
+   The kit's PSP model gives far less current per micrometre to PMOS fingers
+   wider than about 21 um: at tt, 85 C and the same bias, one 42 um finger
+   carries 4.3 uA against 38.2 uA for two 21 um fingers.
+
+Fix
+   Devices are widened only by adding fingers, and every finger keeps the
+   widths of the replica (5, 16 and 21 um).
