@@ -69,22 +69,14 @@ xmbvnn bbn blvnb vlp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=4.5
 * to zero would do the same with an offset of their switches' charge.
 xccp otap cms cap_cmim w=7.02u l=7.02u
 xccn otan cms cap_cmim w=7.02u l=7.02u
-xmcs cms gps vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=0.88u pd=0.88u  $ small, leaves cms 2 to 5 mV below the outputs
-xmcd cms pa cms vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u  $ returns the charge that xmth takes from cms at turn-on
+xmcs cms gps vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=0.88u pd=0.88u  $ small, since its charge offsets cms
 
-* hold the end of amplification on ch
-* The output common mode dips in the first nanoseconds of amplification, while
-* the tail-less input pair still sees a large differential error. ch follows cms
-* while amplifying and keeps its last value while sampling, so the amplifier
-* weighs the end of each amplification twice and the dip half as much.
-xmth cms pab ch vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=2.58u pd=2.58u  $ PMOS, since it passes 0.6 V at ss_cold
-xmtd ch pa ch vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=1.58u pd=1.58u  $ half size, takes back the charge of xmth
-
-* error amplifier, ch against vcm, integrates onto the load gates
-* The source resistor sets its transconductance near 9 uS, so about half of the
-* error is removed a period against the control gates of this stage, and keeps
-* it linear over the whole error range.
-xe1 ed ch es1 vss sg13_lv_nmos w=8u l=1u ng=1 as=1.92p ad=1.92p ps=8.5u pd=8.5u  $ weak inversion, 1.4 mV sigma offset, gate small against Cc
+* error amplifier, cms against vcm, integrates onto the load gates
+* It sees no error while the outputs are reset, so cmc holds its value from one
+* amplification phase to the next. The source resistor sets its transconductance
+* near 9 uS, so about half of the error is removed a period against the control
+* gates of this stage, and keeps it linear over the whole error range.
+xe1 ed cms es1 vss sg13_lv_nmos w=8u l=1u ng=1 as=1.92p ad=1.92p ps=8.5u pd=8.5u  $ weak inversion, 1.4 mV sigma offset, gate small against Cc
 xe2 cmo vcm es2 vss sg13_lv_nmos w=8u l=1u ng=1 as=1.92p ad=1.92p ps=8.5u pd=8.5u
 xer es1 es2 vss rhigh w=0.5u l=62u  $ about 200 kohm
 xe3 ed ed vdd vdd sg13_lv_pmos w=16.8u l=1.2u ng=1 as=4.03p ad=4.03p ps=17.3u pd=17.3u  $ load density, rests near vbp
@@ -102,5 +94,4 @@ xcw6 bbn vss cparasitic c=6f
 xcw7 otap vss cparasitic c=8f
 xcw8 otan vss cparasitic c=8f
 xcw9 cms vss cparasitic c=3f
-xcw10 ch vss cparasitic c=2f
 .ends mdac_back

@@ -399,14 +399,14 @@ network at ss, 1.08 V, -40 and 85 C.
      - The switches' charge on cms, ch and the reference node is not
        balanced, so the end of amplification is regulated to -16 mV at ss,
        1.08 V, and about -20 mV at 1.32 V.
-     - A 1/0.13 um dummy on cms and a dummy on ch. In a private three-stage bench (stages 4 to 6 and the flash, ss_hot)
-       the sampled-only loop with these dummies still settled at -18 to
+     - A 1/0.13 um dummy on cms and a dummy on ch. In a private three-stage
+       bench (stages 4 to 6 and the flash, ss_hot) the sampled-only loop with these dummies still settled at -18 to
        -22 mV, because the reference input was pulled towards vcm through the
        hold switch while the complementary phases crossed. The reference
-       switching was then dropped: the amplifier's reference stays on vcm,
-       ch holds the end of amplification through the sampling phase, and the
-       loop stays continuous while amplifying. That halves the error of the
-       dip rather than removing it.
+       switching was then dropped (reference on vcm, ch held through
+       sampling), which in the whole converter let stage 6's common mode
+       swing by 80 mV from sample to sample (case 39). Both were reverted.
+       Only the sense reset switch was made smaller.
      - ``cm_error_mv`` from ``convert`` at every corner.
    * - 38
      - S
@@ -423,9 +423,11 @@ network at ss, 1.08 V, -40 and 85 C.
        loop gain of about 1.2 and is unstable above 2.5. A private run with
        twice the transconductance alternated the common mode of stage 4 by
        +-120 mV from period to period.
-     - The adopted form keeps the continuous integration during
-       amplification, which set the first cut's factor of 0.13 to 0.22, and
-       adds the held value during sampling at the same transconductance.
+     - A variant that kept the continuous integration and added the held
+       value during sampling still corrected one period late: in the
+       converter at tt it amplified the sample-to-sample common-mode error
+       that each stage passes on, to -80 to +65 mV in stage 6. The hold was
+       reverted, and the plain integrating CMFB stays.
      - ``convert`` prints the warm-up count; ``loop`` judges the whole
        output common-mode loop of every stage.
    * - 40
@@ -438,20 +440,20 @@ network at ss, 1.08 V, -40 and 85 C.
      - M
      - With the clock stopped in amplification, the loop drifts with the
        amplifier's offset, and recovery takes about ten periods.
-     - The converter benches hold the clock 2 us and measure the warm-up
-       count. The datasheet will give the invalid conversions after a clock
-       hold.
-     - ``convert`` warm-up count. The datasheet is not written yet.
+     - Not applicable once the hold was reverted: the plain integrating
+       CMFB keeps regulating while the stage amplifies. The converter benches
+       hold the clock 2 us and measure the warm-up count.
+     - ``convert`` warm-up count.
    * - 42
      - M
      - If the hold switch opens after the next stage's input switches, ch
        captures their kick one for one.
-     - The hold switch is a PMOS on pab, which opens early in pab's rise,
-       before the next stage's delayed input-switch edge.
-     - Private three-stage bench at ss_hot: ch moved by about 4 mV at the
-       edge. Not covered in CI beyond ``cm_error_mv``.
+     - Not applicable once the hold was reverted. In the private bench ch
+       moved by about 4 mV at the edge.
+     - None needed.
 
-The reviewer found no failure in the tracking time of ch at ss, -40 C,
+The hold was not kept (cases 37 and 39), so the design has none of these
+switches. The reviewer found no failure in the tracking time of ch at ss, -40 C,
 1.08 V (tau about 1.9 ns), in 60 ps of skew between a switch and its dummy, in
 start-up from either rail, in the mismatch of the new switches, or in the
 device count.

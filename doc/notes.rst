@@ -389,6 +389,19 @@ Fix
    outer thresholds still err by up to a step, and the calibration checks of
    ``convert`` fail there.
 
+   With ideal drive at tt, comparator 0 turns on at -430, -354 and -279 mV at
+   input common modes of 0.55, 0.6 and 0.65 V. At the outer thresholds one
+   input gate and one reference gate sit 175 mV below vcm, where an lv NMOS
+   is nearly off, so the comparator compares one input with one tap and its
+   threshold moves by 1.5 to 2 times the common-mode shift. No sizing of a
+   four-input comparator removes that. A flash whose comparators decide
+   between two floating gates, each reset to a tap and moved by the input and
+   a reference step through equal 30 fF capacitors, held every threshold
+   within 6 mV over 0.55 to 0.65 V at all four corners in its own bench, but
+   with 72 more MOS, about 0.45 of the input reaching the gates, and
+   decisions a few mV from a threshold still wrong. It has not been run in
+   the converter or reviewed, so it is not in the design.
+
 Stage 4 without level switches
 ------------------------------
 
@@ -478,21 +491,35 @@ Cause
    its end. The reset switch of the sense node also left cms about 10 mV
    below the output common mode at ss_hot.
 
+Attempts
+   1. A hold node between the sense node and the error amplifier, tracking
+      while amplifying and holding while sampling, with the amplifier's
+      reference switched between the hold node and vcm, so that only the
+      held end of amplification was integrated. In a private deck of stages 4
+      to 6 with the flash (ss_hot), it settled 18 to 22 mV low from the
+      switches' charge, and with twice the transconductance the common mode
+      of stage 4 alternated by 120 mV from period to period.
+   2. The same hold node with the reference on vcm, so the loop stayed
+      continuous while amplifying and the held value counted through the
+      sampling phase. In the private deck the end-of-amplification common mode
+      of stages 4 and 5 moved from +16 to +25 mV to +8 to +13 mV at tt, +6 to
+      +13 mV at ss_hot and 0 to +5 mV at ss_cold. In the whole converter at tt
+      (``signoff sim ... convert``), the settled common mode of stages 4 and 5
+      was within +4 mV, but the end of each amplification of stage 6 swung
+      from -80 to +65 mV from sample to sample (stage 4 by about 7 mV, stage 5
+      by about 20 mV), and the warm-up grew to 18 conversions. The held value
+      corrects each period's error one period late, which amplifies the
+      sample-to-sample part that each stage passes on doubled through its
+      sampling capacitors.
+   3. Only the sense node's reset switch made smaller (0.3 um instead of
+      1 um), since in the private deck its charge left cms 10 mV below the
+      output common mode at ss_hot with 1 um and 2 to 5 mV with 0.3 um.
+
 Fix
-   In ``mdac_back`` a hold node between the sense node and the error
-   amplifier follows cms while amplifying and holds its last value while
-   sampling, so the end of amplification counts twice and the dip half as
-   much. The sense reset switch is 0.3 um instead of 1 um, with a dummy for
-   the hold switch's charge. A version that integrated only the held value
-   (reference switched between the hold node and vcm) settled 18 to 22 mV
-   low at ss_hot from the switches' charge, and rang from period to period
-   with twice the transconductance, so it was dropped (design review cases
-   37 to 42). In a private deck of stages 4 to 6 with the flash, clocked
-   after a 0.6 us hold, the end-of-amplification common mode of stages 4
-   and 5 moved from +16 to +25 mV to +8 to +13 mV at tt, +6 to +13 mV at
-   ss_hot and 0 to +5 mV at ss_cold, and stage 6 stayed within -17 and
-   +7 mV. Stages 1 to 3 keep the plain integrating CMFB (9.8 mV in
-   ``settle`` at tt).
+   Attempt 3 is kept, attempts 1 and 2 were reverted. The row ``output_cm``
+   stands in ``signoff/pending``. A common-mode correction that acts within
+   the same amplification phase, or a stage input that does not pass its
+   common-mode error on doubled, is what remains.
 
 Stage benches stopping at ss_cold
 ---------------------------------
