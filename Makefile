@@ -27,10 +27,10 @@ blocks:
 	  signoff sim benches/blocks.toml $$bench --corner tt || exit 1; done
 
 # each block's shortest bench at the crossed corners, outside sign-off
-# The loop bench is left out, since every block it holds has a shorter one.
+# The settle and loop benches are left out, since every block they hold has a shorter one.
 CROSSED_CORNERS := ss_hv_cold,ff_lv_hot,ss_lv_cold_bcs,ff_hv_cold_wcs,sf_lv_cold,sf_lv_hot,fs_lv_cold,fs_lv_hot
 crossed:
-	signoff sim benches/crossed.toml bootstrap clock ladder comparator decoder flash settle swing startup \
+	signoff sim benches/crossed.toml bootstrap clock ladder comparator decoder flash swing startup \
 	  --corner $(CROSSED_CORNERS) -j 6 --out build/crossed
 
 ci: test

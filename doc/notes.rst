@@ -438,6 +438,13 @@ Fix
    corners, and run without KLU, which passed the ff_cold clock edge where KLU
    stopped. Both cost nothing in accuracy. KLU's 7 to 9 % of CPU time is lost.
 
+   In the clean-clone CI run of commit 2a91328 the ss_cold conversion still
+   stopped at vrefp, 12 ns after the start. On that run's own deck cut to
+   40 ns, the stop came at 11.9 ns with the default options, while KLU or
+   trtol = 1 (instead of 7) passed. trtol = 1 cost 17 % more CPU over the 2 us
+   clock hold at tt, so it was not adopted, and ``convert`` at ss_cold stays
+   unmeasured.
+
 Device voltage above VDD at the clock edges
 -------------------------------------------
 
@@ -516,8 +523,10 @@ Attempts
       output common mode at ss_hot with 1 um and 2 to 5 mV with 0.3 um.
 
 Fix
-   Attempt 3 is kept, attempts 1 and 2 were reverted. The row ``output_cm``
-   stands in ``signoff/pending``. A common-mode correction that acts within
+   Attempt 3 is kept, attempts 1 and 2 were reverted. In the clean-clone CI
+   run of commit 4ca734d the worst stage's common mode after warm-up was
+   19.6 mV from vcm at tt and 20.2 mV at ff_cold, and 55 mV at ss_hot, all in
+   stage 6, so the row ``output_cm`` stands in ``signoff/pending``. A common-mode correction that acts within
    the same amplification phase, or a stage input that does not pass its
    common-mode error on doubled, is what remains.
 
@@ -597,3 +606,60 @@ Cause
 Fix
    Devices are widened only by adding fingers, and every finger keeps the
    widths of the replica (5, 16 and 21 um).
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once at the crossings in
+``benches/crossed.toml`` (``signoff sim benches/crossed.toml BENCH --corner
+...``, outside sign-off), on the circuit of this landing: slow and cold at
+1.32 V, fast and hot at 1.08 V, slow and cold with best-case passives, fast
+and cold at 1.32 V with worst-case passives, and the two skewed processes hot
+and cold at 1.08 V. The table compares each with the worst of the locked
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 40
+
+   * - Bench
+     - Crossed corners
+     - Locked corners
+   * - ladder
+     - taps within 0.2 mV of their ideal, level bus settles in every step
+     - the same
+   * - comparator
+     - no wrong decision, stage thresholds within 19.5 mV of +-Vref/4,
+       decision at 1 mV in 0.29 to 1.04 ns (ss_lv_cold_bcs slowest)
+     - decision at 1 mV in up to 1.07 ns (ss_cold)
+   * - clock
+     - early lead 0.23 to 0.35 ns, gap 1.31 to 1.90 ns, narrowest phase
+       23.03 ns
+     - lead 0.22 to 0.41 ns, gap 1.07 to 2.36 ns, narrowest 22.58 ns
+   * - decoder
+     - no wrong enable, input switches open 0.43 ns or more after the
+       decision
+     - the same
+   * - bootstrap
+     - device voltage held for 100 ps up to 1 mV above the supply
+       (ff_hv_cold_wcs, ss_hv_cold, ss_lv_cold_bcs, ff_lv_hot, sf_lv_hot),
+       instantaneous peaks 44 to 65 mV above it
+     - held 0 mV above, peaks 60 to 62 mV above
+   * - flash
+     - largest offset 4 to 12 mV (12 mV at ff_hv_cold_wcs), 9 to 23 wrong
+       codes in the staircase
+     - 8 mV and 21 wrong codes at tt
+   * - swing
+     - 0.435 V a side or more (fs_lv_hot lowest), ota_back gain 47.3 to
+       54.6 dB
+     - 0.437 V (ff_cold, 1.08 V, 85 C), ota_back 46.4 dB at ss_hot
+   * - startup
+     - within 0.083 mV at the skewed and fast crossings; stopped with
+       "timestep too small" at ibias at ss_hv_cold (514 ns) and
+       ss_lv_cold_bcs (735 ns), so no figure there
+     - within 0.499 mV at every corner
+
+Only the start-up bench failed to run, at the two slow and cold crossings, in
+the same way the solver stopped at the locked ss_cold corner in earlier runs.
+It stands in ``signoff/pending``. The flash bench was run on the flash of this
+landing (four-input comparators), not on the floating-gate candidate.

@@ -23,56 +23,54 @@ Technique for Pipelined ADCs", Section III).
  ibias -> bias -> OTA bias voltages, vcmi             cal[3:1], lvl[1:0], pn -> decoders, ladder
 ```
 
-This landing repairs the first transistor cut of the whole converter: the common mode
-is now under control, the switches are lean, and the benches measure the circuit that
-ships. The behavioural model, the calibration logic, its OpenROAD flow and the stage-1
+The transistor circuit of the whole converter converts at tt and ff_cold, its common
+mode is under control, its switches are lean, and its benches measure the circuit
+that ships. The behavioural model, the calibration logic, its OpenROAD flow and the stage-1
 layout are not built yet, and their rows stand in `signoff/pending`.
 
 ## Results
 
-Every figure below is on the schematic (transistors with estimated wire loads), from
-`signoff sim signoff/pipeadc.toml BENCH --corner CORNER --samples 0` runs of the
-circuit of commit 40ebc2d, and from the clean-clone `.ci/run` of commit 2a91328 where a
-cell says so (the converter benches at tt, ss_hot and ss_cold ran with KLU, which the
-benches no longer use; ff_cold ran without it). CI's own `signoff run`
-of this landing decides. The limits are the specification's, and the last three rows
-are the project's own. Rows that are missed stand in `signoff/pending` with their
+Every figure below is on the schematic (transistors with estimated wire loads),
+from the clean-clone `.ci/run` of commit 4ca734d (`signoff run`, 8 cores, empty
+HOME), unless a cell says otherwise. CI's own `signoff run` of this landing
+decides. The limits are the specification's, and the last three rows are the
+project's own. Rows that are missed stand in `signoff/pending` with their
 reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| settling (stage-1 residue 22 ns into amplification) | at most 0.1 % | 0.0056 % | 0.032 % | not measured (CI) | 0.0058 % | met where measured |
-| startup (output CM 1 us after the ramp) | at most 20 mV | 0.034 mV | 0.256 mV (CI) | 0.467 mV (CI) | 0.001 mV (CI) | met |
-| ota_swing (per side, 1.08 V, -40 and 85 C, CI) | at least 0.4 V | 0.398 V (85 C), 0.492 V (-40 C) | 0.404 V, 0.492 V | 0.404 V, 0.492 V | 0.396 V, 0.487 V | missed |
-| convert (uncalibrated codes, DC inputs) | at most 24 LSB | 7.2 LSB | no figure | not measured (CI) | 5.4 LSB | met at tt and ff_cold |
+| settling (stage-1 residue 22 ns into amplification) | at most 0.1 % | 0.0033 % | 0.048 % | 0.0016 % | 0.0065 % | met |
+| startup (output CM 1 us after the ramp) | at most 20 mV | 0.042 mV | 0.283 mV | 0.499 mV | 0.007 mV | met |
+| ota_swing (per side, 1.08 V, at 85 C and -40 C) | at least 0.4 V | 0.438 V, 0.529 V | 0.438 V, 0.532 V | 0.438 V, 0.532 V | 0.437 V, 0.524 V | met |
+| phase_margin (worst differential loop) | at least 55 deg | 88.0 deg | 89.2 deg | 89.5 deg | 87.1 deg | met |
+| cm_phase_margin (worst of the output CM, CMFB and replica-servo loops) | at least 45 deg | 85.6 deg | 85.7 deg | 74.1 deg | 83.2 deg | met |
+| convert (uncalibrated codes, DC inputs) | at most 24 LSB | 6.2 LSB | no figure | not measured | 5.4 LSB | met at tt and ff_cold |
 | ramp (64 conversions at tt) | at most 24 LSB | 6.3 LSB | | | | met |
-| analog_power (tt) | at most 2.5 mW | 1.859 mW | | | | met |
-| output_cm (worst stage after warm-up) | at most 20 mV | 24.3 mV | 46.9 mV | 70.4 mV | 22.6 mV | missed |
-| cmfb_convergence (left a period after a kick) | at most 0.7 | 0.169 | 0.204 | not measured (CI) | 0.126 | met where measured |
-| switch_stress (VDD less the largest device voltage) | at least 0 V | -0.066 V | -0.081 V | not measured (CI) | -0.055 V | missed |
-| phase_margin (worst differential loop) | at least 55 deg | 87.8 deg | 89.2 deg | not measured (CI) | 86.8 deg (CI) | met where measured |
-| cm_phase_margin (worst of the output CM, CMFB and replica-servo loops) | at least 45 deg | 85.8 deg | 86.1 deg | not measured (CI) | 84.0 deg (CI) | met where measured |
-| convert_mismatch (3 fixed-seed samples at tt, CI) | at most 24 LSB | no figure (normal codes within 13.8 and 8.2 LSB in samples 1 and 2) | | | | missed |
+| analog_power (tt) | at most 2.5 mW | 1.864 mW | | | | met |
+| convert_mismatch (3 fixed-seed samples at tt) | at most 24 LSB | no figure (normal codes within 12.8, 6.7 and 7.2 LSB) | | | | missed |
+| output_cm (worst stage after warm-up) | at most 20 mV | 19.6 mV | no figure | not measured | 20.2 mV | missed |
+| cmfb_convergence (left a period after a kick) | at most 0.7 | 0.167 | 0.197 | 0.220 | 0.133 | met |
+| switch_stress (VDD less the largest device voltage) | at least 0 V | -0.054 V | -0.057 V | -0.060 V | -0.049 V | missed |
 | sndr, sfdr, cal_fit, noise, model_agreement and their mismatch rows | see the specification | model not built | | | | pending |
 | logic_bench, logic_reset, cal_time, route, setup_slack, hold_slack | see the specification | logic not built | | | | pending |
 
 "No figure" means that the `convert` bench's calibration checks failed there, so it
-printed no figure. "Not measured" means that the run stopped: at ss_cold, the settle run
-with "timestep too small" at ibias 154 ns into the clock hold, the loop bench's
-operating point at vrefp, and the convert run at vrefp 12 ns after its start. At tt, every stage of the whole converter delivered 2·vin - D·Vref
-within a few mV, the calibration samples read the level bus and sign that `lvl` and
-`pn` set, and the assisted residues gave gain errors of 1.64 % (stage 1), 1.65 %
-(stage 2) and 1.39 % (stage 3), all seen by the backend within one of its steps. At
-ss_hot and ss_cold the backend missed the largest level's residue by 1.3 to 2.6
-steps, because the flash's outer thresholds still move with its input common mode
-(`doc/notes.rst`).
+printed no figure. At ss_hot the backend read the assisted stage-2 residue at the
+third level (T = 3/4 Vref) about 3.7 mV off (1.2 backend steps), and in the mismatch samples it
+was off by up to 14 mV, because the flash's outer thresholds move with its input
+common mode and the back stages' offsets are not calibrated (`doc/notes.rst`). At
+ss_hot the worst stage's output common mode was 55 mV from vcm (stage 6), though no
+figure was printed. "Not measured" means that the `convert` run at ss_cold stopped
+with "timestep too small" at vrefp 12 ns after its start. At tt, the assisted
+residues gave gain errors of 1.57 % (stage 1), 1.58 % (stage 2) and 1.32 % (stage 3),
+all seen by the backend within one of its steps.
 
 | Figure | Value | Source |
 |---|---|---|
-| MOS devices in the whole converter | 1,808 (plan: 2,000) | `python3 benches/device_count.py` |
-| CPU time of one conversion at tt | 27.9 s of one core (plan floor: 20 s), 35.5 s in the CI run | the `convert` run at tt above, 1,449 s over 52 clocked periods with KLU and the machine shared by eight runs; the CI run without KLU on a loaded machine |
-| CI wall time on 8 cores | 73 min (428 min of CPU), over the 45 min aim; its verdict was SIGNOFF FAIL only because four rows not measured at ss_cold and the planted fault were not yet in `signoff/pending` | clean-clone `.ci/run` of commit 2a91328 |
-| warm-up after a 2 us clock hold | 9 conversions at tt, 10 at ss_hot, 11 at ss_cold, 8 at ff_cold | `convert`, counted until every stage's output common mode is within 20 mV of its settled value |
+| MOS devices in the whole converter | 1,812 (plan: 2,000) | `python3 benches/device_count.py` |
+| CPU time of one conversion at tt | 34.0 s of one core (plan floor: 20 s) | the CI run above, over 52 clocked periods, without KLU and with the machine shared by eight runs |
+| CI wall time on 8 cores | 70 min, over the 45 min aim | the CI run above |
+| warm-up after a 2 us clock hold | 8 conversions at tt and ff_cold, 7 at ss_hot | `convert`, counted until every stage's output common mode is within 20 mV of its settled value |
 
 Until the model gives the typical alphas, the coefficient registers of the code
 correction reset to zero, so "uncalibrated" here means no correction at all.
