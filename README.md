@@ -33,9 +33,9 @@ layout are not built yet, and their rows stand in `signoff/pending`.
 Every figure below is on the schematic (transistors with estimated wire loads),
 from the clean-clone `.ci/run` of commit 4ca734d (`signoff run`, 8 cores, empty
 HOME), unless a cell says otherwise. CI's own `signoff run` of this landing
-decides. The limits are the specification's, and the last three rows are the
-project's own. Rows that are missed stand in `signoff/pending` with their
-reason.
+decides. The limits are the specification's, and output_cm, cmfb_convergence and
+switch_stress are the project's own rows. Rows that are missed stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
