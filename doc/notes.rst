@@ -397,7 +397,8 @@ Fix
    four-input comparator removes that. A flash whose comparators decide
    between two floating gates, each reset to a tap and moved by the input and
    a reference step through equal 30 fF capacitors, held every threshold
-   within 6 mV over 0.55 to 0.65 V at all four corners in its own bench, but
+   within 6 mV over 0.55 to 0.65 V at all four corners in a private version
+   of the flash bench, but
    with 72 more MOS, about 0.45 of the input reaching the gates, and
    decisions a few mV from a threshold still wrong. It has not been run in
    the converter or reviewed, so it is not in the design.
@@ -443,7 +444,11 @@ Fix
    40 ns, the stop came at 11.9 ns with the default options, while KLU or
    trtol = 1 (instead of 7) passed. trtol = 1 cost 17 % more CPU over the 2 us
    clock hold at tt, so it was not adopted, and ``convert`` at ss_cold stays
-   unmeasured.
+   unmeasured. In a ``signoff sim`` run of commit f135752, the first
+   mismatch sample at tt stopped the same way at the second clock edge
+   (2.104 us, vrefp), while the same deck cut to 2.35 us passed. The cause is
+   not found. In both CI runs of this landing all three samples ran to the
+   end.
 
 Device voltage above VDD at the clock edges
 -------------------------------------------
@@ -526,9 +531,11 @@ Fix
    Attempt 3 is kept, attempts 1 and 2 were reverted. In the clean-clone CI
    run of commit 4ca734d the worst stage's common mode after warm-up was
    19.6 mV from vcm at tt and 20.2 mV at ff_cold, and 55 mV at ss_hot, all in
-   stage 6, so the row ``output_cm`` stands in ``signoff/pending``. A common-mode correction that acts within
-   the same amplification phase, or a stage input that does not pass its
-   common-mode error on doubled, is what remains.
+   stage 6, so the row ``output_cm`` stands in ``signoff/pending``. A
+   common-mode correction that acts within the same amplification phase, or a
+   stage input that does not pass its common-mode error on doubled, is what
+   remains. The front and middle MDACs keep their 1 um sense reset switch,
+   which was not changed or simulated smaller.
 
 Stage benches stopping at ss_cold
 ---------------------------------
@@ -585,9 +592,11 @@ Fix
    Every PMOS cascode, in the OTAs and in the replicas in ``bias``, has twice
    its 16 um fingers, so it runs at half the density (0.144 V saturation
    voltage). The weak device that sets vcp is 2 um instead of 1.4 um, so the
-   loads keep their margin. ``signoff sim ... swing`` then gave 0.428 V (tt),
+   loads keep their margin. ``signoff sim ... swing`` on the working tree
+   (before the back-stage CMFB hold was reverted) then gave 0.428 V (tt),
    0.426 V (ff_cold) and 0.434 V (ss_hot) at 1.08 V and 85 C, and 0.523 V or
-   more at -40 C, with the DC gain 0.3 to 0.6 dB higher. Settling at ss_hot
+   more at -40 C, and the clean-clone CI run of commit 4ca734d 0.437 V at
+   worst, with the DC gain 0.3 to 0.6 dB higher. Settling at ss_hot
    went from 0.032 % to 0.048 %, and the unity-gain frequencies fell by 6 to
    10 %.
 
@@ -636,6 +645,7 @@ corners.
      - early lead 0.23 to 0.35 ns, gap 1.31 to 1.90 ns, narrowest phase
        23.03 ns
      - lead 0.22 to 0.41 ns, gap 1.07 to 2.36 ns, narrowest 22.58 ns
+       (clock bench at the four locked corners)
    * - decoder
      - no wrong enable, input switches open 0.43 ns or more after the
        decision
