@@ -5,15 +5,16 @@ import os
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "flash.sp")
 COMPARATORS = 15
 THRESHOLD_STEP_MV = 50.0
-OFFSETS_MV = [-12, -8, -4, -2, -1, -0.5, 0.5, 1, 2, 4, 8, 12]
-START_MV = -390.0
+COMMON_MODES = [0.55, 0.6, 0.65]
+RESET_LEVEL = 0.6
+OFFSETS_MV = [-12, -6, -3, 3, 6, 12]
 CHECK_FROM_MV = 2
 OUT_OF_WINDOW_MV = 20
 STEP_NS = 50
-FIRST_STEP_NS = 55
+AMPLIFY_NS = 53
+RESET_NS = 77
 EDGE_NS = 2
 READ_NS = 98
-STOP_NS = 9050
 
 HEADER = """\
 * supply and references through 10 ohm
@@ -31,40 +32,56 @@ vs1 s1s 0 pulse(0 {vdd} 25n 100p 100p 26.9n 50n)
 rs1 s1s s1 50
 """
 
+STAGE6 = """\
+* stage 6 as its output impedance, a few kohm and Cf to the driven side
+rsp ips inp 3k
+rsn ins inn 3k
+xcfp ips inp cap_cmim w=7.02u l=7.02u
+xcfn ins inn cap_cmim w=7.02u l=7.02u
+"""
+
 
 def number(value):
     return f"{value:g}"
 
 
 def staircase():
-    """Differential inputs in mV, one a strobe period, around each threshold in turn."""
+    """Common mode in V and differential input in mV for each strobe, around each threshold in turn."""
     steps = []
-    for comparator in range(COMPARATORS):
-        threshold = (comparator - 7) * THRESHOLD_STEP_MV
-        steps += [(comparator, threshold, offset) for offset in OFFSETS_MV]
+    for common_mode in COMMON_MODES:
+        for comparator in range(COMPARATORS):
+            threshold = (comparator - 7) * THRESHOLD_STEP_MV
+            steps += [(common_mode, comparator, threshold, offset) for offset in OFFSETS_MV]
     return steps
 
 
 def input_source(name, source, sign, steps):
-    points = [f"0 {0.6 + sign * START_MV / 2000:.6f}"]
-    previous = START_MV
-    for index, (_, threshold, offset) in enumerate(steps):
-        value = threshold + offset
-        start = FIRST_STEP_NS + STEP_NS * index
-        points.append(f"{start}n {0.6 + sign * previous / 2000:.6f}")
-        points.append(f"{start + EDGE_NS}n {0.6 + sign * value / 2000:.6f}")
-        previous = value
+    """Stage 6 output: reset to the reset level while s1 is high, the residue while it is low."""
+    def level(common_mode, value_mv):
+        return f"{common_mode + sign * value_mv / 2000:.6f}"
+
+    points = [f"0 {level(RESET_LEVEL, 0)}"]
+    for index, (common_mode, _, threshold, offset) in enumerate(steps):
+        start = STEP_NS * index
+        residue = level(common_mode, threshold + offset)
+        points += [f"{start + AMPLIFY_NS}n {level(RESET_LEVEL, 0)}",
+                   f"{start + AMPLIFY_NS + EDGE_NS}n {residue}",
+                   f"{start + RESET_NS}n {residue}",
+                   f"{start + RESET_NS + EDGE_NS}n {level(RESET_LEVEL, 0)}"]
     return f"{name} {source} 0 pwl(" + " ".join(points) + ")"
 
 
-def comparator_checks(comparator, steps):
-    lines = [f"* comparator {comparator}: codes and the step where it turns on"]
-    if comparator == 0:
+def comparator_checks(comparator, common_mode, steps):
+    tag = f"{comparator}_{round(common_mode * 1000)}"
+    lines = [f"* comparator {comparator} at {number(common_mode)} V: codes and the step where it turns on"]
+    if comparator == 0 and common_mode == COMMON_MODES[0]:
         lines.append(f"* A bound of {OUT_OF_WINDOW_MV} mV means the comparator did not turn "
                      f"within the {max(OFFSETS_MV)} mV window.")
-    lines += [f"let lo{comparator} = -{OUT_OF_WINDOW_MV}", f"let hi{comparator} = {OUT_OF_WINDOW_MV}"]
+    lines += [f"let lo{tag} = -{OUT_OF_WINDOW_MV}", f"let hi{tag} = {OUT_OF_WINDOW_MV}"]
     own = (comparator - 7) * THRESHOLD_STEP_MV
-    for index, (owner, threshold, offset) in enumerate(steps):
+    for index, (level, owner, threshold, offset) in enumerate(steps):
+        if level != common_mode:
+            continue
         value = threshold + offset
         lines.append(f"meas tran v find v(f{comparator}) at={READ_NS + STEP_NS * index}n")
 
@@ -72,12 +89,12 @@ def comparator_checks(comparator, steps):
         if owner == comparator:
             bound = number(offset)
             lines += ["if v > half",
-                      f"  if {bound} < hi{comparator}",
-                      f"    let hi{comparator} = {bound}",
+                      f"  if {bound} < hi{tag}",
+                      f"    let hi{tag} = {bound}",
                       "  end",
                       "else",
-                      f"  if {bound} > lo{comparator}",
-                      f"    let lo{comparator} = {bound}",
+                      f"  if {bound} > lo{tag}",
+                      f"    let lo{tag} = {bound}",
                       "  end",
                       "end"]
             if abs(offset) < CHECK_FROM_MV:
@@ -86,25 +103,31 @@ def comparator_checks(comparator, steps):
         # count a wrong code everywhere else
         lines += [f"if (v > half) ne {int(value > own)}",
                   "  let errors = errors + 1",
-                  f"  echo f{comparator} wrong at {number(value)} mV",
+                  f"  echo f{comparator} wrong at {number(value)} mV, {number(common_mode)} V",
                   "end"]
-    lines += [f"let edge{comparator} = abs(hi{comparator})",
-              f"if abs(lo{comparator}) > edge{comparator}",
-              f"  let edge{comparator} = abs(lo{comparator})",
+    lines += [f"let edge{tag} = abs(hi{tag})",
+              f"if abs(lo{tag}) > edge{tag}",
+              f"  let edge{tag} = abs(lo{tag})",
               "end",
-              f"echo comparator {comparator} turns on between $&lo{comparator} and $&hi{comparator} mV",
-              f"if edge{comparator} > offset",
-              f"  let offset = edge{comparator}",
-              "end",
-              ""]
-    return lines
+              f"echo comparator {comparator} at {number(common_mode)} V turns on between "
+              f"$&lo{tag} and $&hi{tag} mV",
+              f"if edge{tag} > worst",
+              f"  let worst = edge{tag}",
+              "end"]
+    if common_mode == RESET_LEVEL:
+        lines += [f"if edge{tag} > offset",
+                  f"  let offset = edge{tag}",
+                  "end"]
+    return lines + [""]
 
 
 def deck():
     steps = staircase()
+    stop_ns = READ_NS + STEP_NS * (len(steps) - 1) + 2
     outputs = " ".join(f"f{j}" for j in range(COMPARATORS))
     taps = " ".join(f"t{k}" for k in range(2, 31, 2))
-    lines = ["Flash on a resistor ladder, thresholds against a slow input staircase "
+    modes = ", ".join(number(level) for level in COMMON_MODES)
+    lines = ["Flash on a resistor ladder, thresholds at three input common modes "
              "(generated by benches/make_flash.py)",
              "",
              ".include cells/flash4.sp",
@@ -113,11 +136,11 @@ def deck():
              "* ladder of 32 rppd segments, about 125 ohm each"]
     lines += [f"xr{k} t{k} t{k + 1} 0 rppd w=2u l=0.7u" for k in range(32)]
     lines += ["", STROBE,
-              "* staircase input through 25 ohm a side, one step while the strobe is low",
+              STAGE6,
+              f"* Each strobe period the inputs return to {number(RESET_LEVEL)} V while s1 is high, as stage 6",
+              f"* resets its outputs to vcm, and carry the residue at {modes} V common mode while it is low.",
               input_source("vip", "ips", 1, steps),
-              "rip ips inp 25",
               input_source("vin", "ins", -1, steps),
-              "rin ins inn 25",
               "",
               f"xflash inp inn {taps} s1 {outputs} vddf 0 flash4",
               "",
@@ -129,17 +152,20 @@ def deck():
               ".control",
               "set num_threads=1",
               "save v(vdd) i(vfl) " + " ".join(f"v(f{j})" for j in range(COMPARATORS)),
-              f"tran 100p {STOP_NS}n",
+              f"tran 100p {stop_ns}n",
               "let half = v(vdd)[0] / 2",
               "let errors = 0",
               "let offset = 0",
+              "let worst = 0",
               ""]
-    for comparator in range(COMPARATORS):
-        lines += comparator_checks(comparator, steps)
-    lines += [f"meas tran idd avg i(vfl) from=50n to={STOP_NS}n",
+    for common_mode in COMMON_MODES:
+        for comparator in range(COMPARATORS):
+            lines += comparator_checks(comparator, common_mode, steps)
+    lines += [f"meas tran idd avg i(vfl) from=50n to={stop_ns}n",
               "let max_offset_mv = offset",
+              "let max_threshold_error_mv = worst",
               "let power_uw = -idd * v(vdd)[0] * 1e6",
-              "print errors max_offset_mv power_uw",
+              "print errors max_offset_mv max_threshold_error_mv power_uw",
               ".endc",
               "",
               ".end"]

@@ -58,6 +58,13 @@ xwlp vlp 0 cparasitic c=20f
 xwln vln 0 cparasitic c=20f
 
 .option method=gear reltol=1e-3
+
+* solver for the slow, cold crossings
+* At ss, -40 C and 1.32 V the default solver stopped with "timestep too small"
+* at ibias 514 ns into the ramp, and at 1.08 V with bcs passives at 735 ns.
+* 100 Gohm from every node to ground and KLU passed both.
+.options rshunt=1e10
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

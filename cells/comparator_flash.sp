@@ -6,13 +6,13 @@
 xm0 tail clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 200 uA peak into four inputs
 
 * input pairs
-* Small inputs, because fifteen strobes at once kicked stage 6's outputs down by
-* 250 mV in common mode and moved every threshold with it. At 0.2 um2 the kick
-* is about 80 mV and the offset about 12 mV sigma for four, a quarter of a step.
-xm1 da inp tail vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm2 da refn tail vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xm1
-xm3 db inn tail vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xm1
-xm4 db refp tail vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches xm1
+* The flash ties both pairs to one floating gate a side, which carries about 0.4
+* of the input, so the offset counts 2.5 times at the input. At 0.4 um2 a
+* device the pair offset is about 6 mV sigma at the gates, 15 mV at the input.
+xm1 da inp tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2 da refn tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xm1
+xm3 db inn tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xm1
+xm4 db refp tail vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xm1
 
 * regenerative latch
 xm5 outa outb da vss sg13_lv_nmos w=1u l=0.2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ longer for matching, gain of the inputs divides its offset

@@ -109,8 +109,11 @@ xi3p en3b en3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18p ps=1.8u
 * level switches, taps (k, 32 - k) for k = 20, 24, 28, 32
 * PMOS on the upper taps (0.65 to 0.8 V) and NMOS on the lower ones (0.4 to
 * 0.55 V), each conducting at least 0.36 mS at ss_cold.
-xsp0 vlp en0b t20 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=20.58u pd=20.58u
-xsn0 vln en0 t12 vss sg13_lv_nmos w=30u l=0.13u ng=3 as=8.7p ad=8.7p ps=30.58u pd=30.58u
+* The pair next to mid-rail is twice as wide. At ss_cold it carries the whole
+* sampling capacitor of the assisting stage 2 (0.75 pF a side), which it left
+* 6 mV short of the level at the end of amplification with 20 and 30 um.
+xsp0 vlp en0b t20 vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=11.6p ad=11.6p ps=40.58u pd=40.58u
+xsn0 vln en0 t12 vss sg13_lv_nmos w=60u l=0.13u ng=6 as=17.4p ad=17.4p ps=60.58u pd=60.58u
 xsp1 vlp en1b t24 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=20.58u pd=20.58u
 xsn1 vln en1 t8 vss sg13_lv_nmos w=30u l=0.13u ng=3 as=8.7p ad=8.7p ps=30.58u pd=30.58u
 xsp2 vlp en2b t28 vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=5.8p ps=20.58u pd=20.58u

@@ -457,3 +457,122 @@ switches. The reviewer found no failure in the tracking time of ch at ss, -40 C,
 1.08 V (tau about 1.9 ns), in 60 ps of skew between a switch and its dummy, in
 start-up from either rail, in the mismatch of the new switches, or in the
 device count.
+
+Review of the floating-gate flash
+---------------------------------
+
+The four-input flash comparators moved their outer thresholds by 1.5 to 2
+times any shift of stage 6's output common mode, which varies from sample to
+sample by 10 to 25 mV and by up to 55 mV after a calibration hand-over at
+ss_hot. The change put to review gives each comparator two floating gates.
+Each gate is reset to tap 24 while stage 6 is reset, then follows its input
+through one 29 fF capacitor and a reference step of the ladder through an
+equal one, so a threshold rests on a capacitor ratio and the common mode
+reaches both gates alike. Both pairs of the four-input comparator sit on the
+gates. A reviewer with no part in it worked the cases below through the
+specification and the changed plan, by hand and with two ngspice decks (the
+switches' conductance at each corner, and the reset and step charge on the
+whole ladder at tt, ss_cold and ff_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 4 30 26 36
+
+   * - No.
+     - Sev.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 43
+     - S
+     - The gates carry only 0.42 of the input, so the comparator's offset
+       counts 2.4 times at the input: 20.8 mV sigma with 1/0.2 um inputs,
+       against 17.4 mV for the four-input comparator at full input. Neither
+       keeps a row of 15 thresholds within 25 mV at 3 sigma.
+     - The input devices are 2/0.2 um, about 15 mV sigma at the input. A
+       preamplifier, or larger devices with larger gate capacitors, would be
+       needed for 25 mV at 3 sigma, and both load stage 6 further.
+     - ``convert`` mismatch samples (calibration checks). The flash offset
+       stands in ``signoff/pending``.
+   * - 44
+     - M
+     - The end of the gate reset (s1 falling) and the reference step (rw
+       falling) are not tied to stage 6's reset. The clock bench at ss_cold
+       puts the fall of s1 2.3 ns after p2 falls and 28 ps before p1 crosses
+       mid-rail, so the gates are let go as stage 6 starts to amplify.
+     - None adopted. Whatever stage 6 has moved by then enters every
+       threshold as a gain error of the flash.
+     - ``convert`` calibration checks (backend against the assisted residue)
+       at every corner.
+   * - 45
+     - M
+     - The comment claimed that the comparators are back in reset before the
+       gates are reset, but the reset enable comes one gate delay before the
+       strobe ends.
+     - The comment was corrected. The strobe lasts at least 0.85 ns, so
+       every decision has latched by then.
+     - None needed.
+   * - 46
+     - M
+     - The reviewer counted at least 102 MOS for separate step and hold nodes
+       a comparator, and warned that sharing a node between comparators j and
+       -j lets the one that decides first disturb the other by about 4.7 mV at
+       its input.
+     - The flash keeps the shared nodes (72 MOS, 1,884 in the converter).
+     - ``flash`` bench thresholds (outside CI).
+   * - 47
+     - none
+     - Stage 6's common mode at the strobe and after a calibration hand-over,
+       the original failure: a 55 mV shift moves a threshold by 0.4 mV at the
+       input, against 80 to 110 mV before.
+     - None needed.
+     - ``convert`` at ss_hot and ``flash`` bench at three common modes.
+   * - 48
+     - none
+     - Capacitor ratio and gate parasitic mismatch: 0.13 to 0.89 mV and
+       1.6 mV sigma at the input.
+     - None needed.
+     - None.
+   * - 49
+     - none
+     - Reset level and switch conductance at every corner: the reset PMOS
+       conducts 140 uS at ss_cold at 0.7 V, and the gates sit at 0.716 to
+       0.720 V at the strobe.
+     - None needed.
+     - None.
+   * - 50
+     - none
+     - Reset and step switch charge on the ladder, and leakage: tap 24 moves
+       by 12 to 16 mV at the reset, after the gates are isolated, and
+       thresholds by 0.2 mV or less.
+     - None needed.
+     - None.
+   * - 51
+     - none
+     - Kickback onto the floating gates: about 24 mV of common mode at the
+       gates, and about 10 fC into stage 6, against about 12 fC before. The
+       reviewer advised keeping the 0.5 pF absorbers at the flash inputs.
+     - The absorbers were removed after case 53. With the common mode
+       rejected at the gates, the kick into stage 6 no longer moves the
+       thresholds.
+     - ``flash`` bench (outside CI) and ``convert`` at every corner.
+   * - 52
+     - none
+     - Memory from sample to sample on the gates: the reset leaves e^-40 of
+       the previous sample.
+     - None needed.
+     - None.
+   * - 53
+     - not shown
+     - Stage 6's settling with the added load (about 255 fF a side during
+       amplification). Not shown by the reviewer. In ``convert`` at ss_hot
+       with the new flash and the absorbers, stage 6's gain fell to 1.75
+       (1.86 before), and one calibration check failed by 1.05 backend steps.
+     - The absorbers were removed.
+     - ``convert`` calibration checks at every corner.
+   * - 54
+     - none
+     - Start-up from zero, the gates' range and the timing of the strobe and
+       rw at ss_cold and ff_cold.
+     - None needed.
+     - None.

@@ -394,14 +394,59 @@ Fix
    input gate and one reference gate sit 175 mV below vcm, where an lv NMOS
    is nearly off, so the comparator compares one input with one tap and its
    threshold moves by 1.5 to 2 times the common-mode shift. No sizing of a
-   four-input comparator removes that. A flash whose comparators decide
-   between two floating gates, each reset to a tap and moved by the input and
-   a reference step through equal 30 fF capacitors, held every threshold
-   within 6 mV over 0.55 to 0.65 V at all four corners in a private version
-   of the flash bench, but
-   with 72 more MOS, about 0.45 of the input reaching the gates, and
-   decisions a few mV from a threshold still wrong. It has not been run in
-   the converter or reviewed, so it is not in the design.
+   four-input comparator removes that.
+
+   The flash now decides between two floating gates a comparator. Each gate is
+   reset to tap 24 while stage 6 is reset, then follows its input and a
+   reference step of the ladder through equal 29 fF capacitors, so a threshold
+   rests on a capacitor ratio and the common mode reaches both gates alike. It
+   was reviewed first (``doc/design_review.rst``, cases 43 to 54). The gates
+   carry only about 0.4 of the input, so the comparator's offset counts 2.5
+   times at the input, and its inputs were made 2/0.2 um (about 15 mV sigma
+   at the input). In ``signoff sim`` runs of ``convert`` with it, the
+   calibration checks passed at tt, ss_hot, ss_cold and ff_cold, and the
+   ``flash`` bench at tt kept every threshold within 6 mV of its value at input
+   common modes of 0.55, 0.6 and 0.65 V.
+
+Stage 6 held down by the flash inputs
+-------------------------------------
+
+Failure
+   With the floating-gate flash and the 0.5 pF absorbers still on its
+   inputs, stage 6's gain at the end of amplification was 1.75 at ss_hot
+   (1.86 with the four-input flash, 1.94 at tt), and one calibration check of
+   ``convert`` failed by 1.05 backend steps, with the flash reading stage 6
+   correctly.
+
+Cause
+   The flash's input capacitors add about 255 fF a side during amplification
+   to the absorbers' 500 fF, and ota_back does not settle that load in the
+   phase at ss_hot.
+
+Fix
+   The absorbers were removed, since the strobe's kick now reaches both gates
+   of a comparator alike. ``convert`` then met its row at all four corners
+   with every calibration check passed.
+
+Level bus short near mid-rail at ss_cold
+----------------------------------------
+
+Failure
+   The first ``convert`` run at ss_cold that reached its end failed two
+   calibration checks: while stage 2 assisted the calibration of stage 1 at
+   the lowest level (T = Vref/4), its residue was 11.8 mV off, with the sign of
+   pn, so its sampling capacitor took about 6 mV less than the level.
+
+Cause
+   At that level the bus sits on taps 20 and 12 (0.65 and 0.55 V), where the
+   plain PMOS and NMOS of the ladder's mux conduct least at ss_cold. The
+   assisting stage 2 puts its whole sampling capacitor (0.75 pF a side) on the
+   bus, which kicked vln 36 mV up, and the bus recovered with a time constant
+   of about 5 ns.
+
+Fix
+   The mux pair of that level is twice as wide (40 and 60 um). ``convert`` at
+   ss_cold then passed every calibration check.
 
 Stage 4 without level switches
 ------------------------------
@@ -449,6 +494,18 @@ Fix
    (2.104 us, vrefp), while the same deck cut to 2.35 us passed. The cause is
    not found. In both CI runs of this landing all three samples ran to the
    end.
+
+   The ss_cold deck of the clean-clone CI run of commit 33a9e8a, saved whole,
+   stopped at 9.6 ns, with the bias still off (vtail at 13 mV) and the flash
+   latches flipping while the ladder taps charged, after time steps of 0.7 to
+   1.2 ns. KLU and trtol = 1 alone stopped there too. A maximum step of 0.5 ns,
+   or an unconnected source with a corner every nanosecond (which forces a time
+   point at each), passed. The converter benches now carry such a pacing
+   source through the first 100 ns, and KLU again: over the supply ramp, the
+   hold and ten periods KLU took 10 % less CPU time at ss_cold and 18 % less at
+   tt than the default solver, and passed at all four corners, including the
+   ff_cold clock edges where it stopped before. With both, ``convert`` ran to
+   its end at all four corners, at 25.6 to 28.4 s of CPU time a conversion.
 
 Device voltage above VDD at the clock edges
 -------------------------------------------
@@ -536,6 +593,16 @@ Fix
    stage input that does not pass its common-mode error on doubled, is what
    remains. The front and middle MDACs keep their 1 um sense reset switch,
    which was not changed or simulated smaller.
+
+   With the floating-gate flash and the 0.5 pF absorbers removed, the
+   ``signoff sim`` runs of ``convert`` gave 17.4 mV at tt and 17.8 mV at
+   ff_cold, but 51.0 mV at ss_hot and 57.9 mV at ss_cold, each in stage 6 at
+   sample 42. At the hand-over from stage 2 to stage 1 (sample 37, skipped
+   by the checks), stage 2 put out a residue of +743 mV and drove stages 3 to
+   6 into their rails. Stage 6's common mode then swung by +250 and -135 mV,
+   and four samples later stage 2's own common mode still moved by about
+   14 mV from one sample to the next, which stage 6 showed as a swing of
+   74 mV.
 
 Stage benches stopping at ss_cold
 ---------------------------------

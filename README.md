@@ -23,10 +23,10 @@ Technique for Pipelined ADCs", Section III).
  ibias -> bias -> OTA bias voltages, vcmi             cal[3:1], lvl[1:0], pn -> decoders, ladder
 ```
 
-The transistor circuit of the whole converter converts at tt and ff_cold, its common
-mode is under control, its switches are lean, and its benches measure the circuit
-that ships. The behavioural model, the calibration logic, its OpenROAD flow and the stage-1
-layout are not built yet, and their rows stand in `signoff/pending`.
+The transistor circuit of the whole converter converts at all four corners, its
+common mode is under control, its switches are lean, and its benches measure the
+circuit that ships. The behavioural model, the calibration logic, its OpenROAD flow
+and the stage-1 layout are not built yet, and their rows stand in `signoff/pending`.
 
 ## Results
 
@@ -44,33 +44,34 @@ switch_stress are the project's own rows. Rows that are missed stand in
 | ota_swing (per side, 1.08 V, at 85 C and -40 C) | at least 0.4 V | 0.438 V, 0.529 V | 0.438 V, 0.532 V | 0.438 V, 0.532 V | 0.437 V, 0.524 V | met |
 | phase_margin (worst differential loop) | at least 55 deg | 88.0 deg | 89.2 deg | 89.5 deg | 87.1 deg | met |
 | cm_phase_margin (worst of the output CM, CMFB and replica-servo loops) | at least 45 deg | 85.6 deg | 85.7 deg | 74.1 deg | 83.2 deg | met |
-| convert (uncalibrated codes, DC inputs) | at most 24 LSB | 6.2 LSB | no figure | not measured | 5.4 LSB | met at tt and ff_cold |
+| convert (uncalibrated codes, DC inputs) | at most 24 LSB | 6.2 LSB | 8.1 LSB | 5.0 LSB | 5.4 LSB | met (runs below) |
 | ramp (64 conversions at tt) | at most 24 LSB | 6.3 LSB | | | | met |
-| analog_power (tt) | at most 2.5 mW | 1.864 mW | | | | met |
-| convert_mismatch (3 fixed-seed samples at tt) | at most 24 LSB | no figure (normal codes within 12.8, 6.7 and 7.2 LSB) | | | | missed |
-| output_cm (worst stage after warm-up) | at most 20 mV | 19.6 mV | no figure | not measured | 20.2 mV | missed |
+| analog_power (tt) | at most 2.5 mW | 1.882 mW | | | | met (runs below) |
+| convert_mismatch (3 fixed-seed samples at tt) | at most 24 LSB | no figure (9, 9 and 2 calibration checks failed) | | | | missed (runs below) |
+| output_cm (worst stage after warm-up) | at most 20 mV | 17.4 mV | 51.0 mV | 57.9 mV | 17.8 mV | missed (runs below) |
 | cmfb_convergence (left a period after a kick) | at most 0.7 | 0.167 | 0.197 | 0.220 | 0.133 | met |
 | switch_stress (VDD less the largest device voltage) | at least 0 V | -0.054 V | -0.057 V | -0.060 V | -0.049 V | missed |
 | sndr, sfdr, cal_fit, noise, model_agreement and their mismatch rows | see the specification | model not built | | | | pending |
 | logic_bench, logic_reset, cal_time, route, setup_slack, hold_slack | see the specification | logic not built | | | | pending |
 
-"No figure" means that the `convert` bench's calibration checks failed there, so it
-printed no figure. At ss_hot the backend read the assisted stage-2 residue at the
-third level (T = 3/4 Vref) about 3.7 mV off (1.2 backend steps), and in the mismatch samples it
-was off by up to 14 mV, because the flash's outer thresholds move with its input
-common mode and the back stages' offsets are not calibrated (`doc/notes.rst`). At
-ss_hot the worst stage's output common mode was 55 mV from vcm (stage 6), though no
-figure was printed. "Not measured" means that the `convert` run at ss_cold stopped
-with "timestep too small" at vrefp 12 ns after its start. At tt, the assisted
-residues gave gain errors of 1.57 % (stage 1), 1.58 % (stage 2) and 1.32 % (stage 3),
-all seen by the backend within one of its steps.
+The rows marked "runs below" come from `signoff sim signoff/pipeadc.toml convert`
+runs of this landing (the floating-gate flash, KLU and the pacing source), at the
+four corners with `--samples 0` and at tt with `--samples 3`, on the schematic. At
+every corner each calibration check passed: the backend read every assisted
+residue within one of its steps. In the mismatch samples the backend read the
+assisted residues off by a nearly constant 4 to 10 mV a sample, the input-referred
+offsets of the uncalibrated later stages and the flash, so those checks failed and
+no figure was printed. At ss_hot and ss_cold the worst output common mode comes in
+stage 6, three samples after the calibration hands over from stage 2 to stage 1
+(`doc/notes.rst`). At tt the assisted residues gave gain errors of 1.55 % (stage
+1), 1.59 % (stage 2) and 1.29 % (stage 3).
 
 | Figure | Value | Source |
 |---|---|---|
-| MOS devices in the whole converter | 1,812 (plan: 2,000) | `python3 benches/device_count.py` |
-| CPU time of one conversion at tt | 34.0 s of one core (plan floor: 20 s) | the CI run above, over 52 clocked periods, without KLU and with the machine shared by eight runs |
+| MOS devices in the whole converter | 1,884 (plan: 2,000) | `python3 benches/device_count.py` |
+| CPU time of one conversion at tt | 27.5 s of one core (plan floor: 20 s) | the `signoff sim` run of `convert` at tt of this landing, over 52 clocked periods, with KLU and the machine shared by eight runs |
 | CI wall time on 8 cores | 70 min, over the 45 min aim | the CI run above |
-| warm-up after a 2 us clock hold | 8 conversions at tt and ff_cold, 7 at ss_hot | `convert`, counted until every stage's output common mode is within 20 mV of its settled value |
+| warm-up after a 2 us clock hold | 8 conversions at tt and ff_cold, 7 at ss_hot, 11 at ss_cold | the `convert` runs of this landing, counted until every stage's output common mode is within 20 mV of its settled value |
 
 Until the model gives the typical alphas, the coefficient registers of the code
 correction reset to zero, so "uncalibrated" here means no correction at all.
