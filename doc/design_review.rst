@@ -10,7 +10,9 @@ of the architecture", section "Second round: the first transistor cut and the
 changed plan"). The common-mode feedback as built departs from that plan in
 its sense network (see below), and that change was reviewed once more by
 reading and hand calculation, by a reviewer with no part in it (cases 30 to
-36).
+36). Two later changes were reviewed the same way before design work: a held
+common-mode sense, which was tried and reverted (cases 37 to 42), and the
+floating-gate flash, which is in the design (cases 43 to 54).
 
 The table keeps each failing case, its severity (S serious, M minor), the fix
 adopted in the plan, and the test or run that covers it in this project. Where
@@ -519,14 +521,15 @@ whole ladder at tt, ss_cold and ff_cold).
        -j lets the one that decides first disturb the other by about 4.7 mV at
        its input.
      - The flash keeps the shared nodes (72 MOS, 1,884 in the converter).
-     - ``flash`` bench thresholds (outside CI).
+     - ``flash`` bench thresholds (not covered in CI).
    * - 47
      - none
      - Stage 6's common mode at the strobe and after a calibration hand-over,
        the original failure: a 55 mV shift moves a threshold by 0.4 mV at the
        input, against 80 to 110 mV before.
      - None needed.
-     - ``convert`` at ss_hot and ``flash`` bench at three common modes.
+     - ``convert`` at ss_hot, and the ``flash`` bench at three common modes
+       (not covered in CI).
    * - 48
      - none
      - Capacitor ratio and gate parasitic mismatch: 0.13 to 0.89 mV and
@@ -555,7 +558,8 @@ whole ladder at tt, ss_cold and ff_cold).
      - The absorbers were removed after case 53. With the common mode
        rejected at the gates, the kick into stage 6 no longer moves the
        thresholds.
-     - ``flash`` bench (outside CI) and ``convert`` at every corner.
+     - ``convert`` at every corner, and the ``flash`` bench (not covered in
+       CI).
    * - 52
      - none
      - Memory from sample to sample on the gates: the reset leaves e^-40 of

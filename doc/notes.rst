@@ -702,11 +702,15 @@ corners.
      - Crossed corners
      - Locked corners
    * - ladder
-     - taps within 0.2 mV of their ideal, level bus settles in every step
-     - the same
+     - taps within 0.93 mV of their ideal, level bus settled in 5.0 to 9.7 ns
+       (12.7 ns at ss_hv_cold before the mid-rail pair was widened)
+     - the same taps
    * - comparator
-     - no wrong decision, stage thresholds within 19.5 mV of +-Vref/4,
-       decision at 1 mV in 0.29 to 1.04 ns (ss_lv_cold_bcs slowest)
+     - stage thresholds within 19.5 mV of +-Vref/4, decision at 1 mV in 0.29
+       to 1.04 ns (ss_lv_cold_bcs slowest); the flash comparator, with its
+       inputs now 2/0.2 um, decided its 1 mV input wrongly at every strobe at
+       ss_hv_cold and ff_hv_cold_wcs (a systematic offset above 1 mV at its
+       inputs, against about 6 mV sigma from mismatch)
      - decision at 1 mV in up to 1.07 ns (ss_cold)
    * - clock
      - early lead 0.23 to 0.35 ns, gap 1.31 to 1.90 ns, narrowest phase
@@ -723,20 +727,24 @@ corners.
        instantaneous peaks 44 to 65 mV above it
      - held 0 mV above, peaks 60 to 62 mV above
    * - flash
-     - largest offset 4 to 12 mV (12 mV at ff_hv_cold_wcs), 9 to 23 wrong
-       codes in the staircase
-     - 8 mV and 21 wrong codes at tt
+     - floating-gate flash: every threshold within 6 mV at input common modes
+       of 0.55, 0.6 and 0.65 V, 13 to 63 wrong codes at test points 3 to
+       12 mV from a threshold (ff_lv_hot most)
+     - within 6 mV, 11 to 41 wrong codes (ff_cold most)
    * - swing
      - 0.435 V a side or more (fs_lv_hot lowest), ota_back gain 47.3 to
        54.6 dB
      - 0.437 V (ff_cold, 1.08 V, 85 C), ota_back 46.4 dB at ss_hot
    * - startup
-     - within 0.083 mV at the skewed and fast crossings; stopped with
-       "timestep too small" at ibias at ss_hv_cold (514 ns) and
-       ss_lv_cold_bcs (735 ns), so no figure there
+     - within 0.083 mV at the skewed and fast crossings, and 0.021 mV
+       (ss_hv_cold) and 0.06 mV (ss_lv_cold_bcs) once the bench had KLU and
+       rshunt; before that it stopped with "timestep too small" at ibias there
      - within 0.499 mV at every corner
 
-Only the start-up bench failed to run, at the two slow and cold crossings, in
-the same way the solver stopped at the locked ss_cold corner in earlier runs.
-It stands in ``signoff/pending``. The flash bench was run on the flash of this
-landing (four-input comparators), not on the floating-gate candidate.
+The ladder, comparator, flash and start-up benches were run again on the
+circuit of the floating-gate flash (``signoff sim benches/crossed.toml flash
+comparator ladder`` and ``startup`` at the crossings above). The start-up bench
+now runs at every crossing. What the crossings still miss is listed in
+``signoff/pending``: the bootstrap bench's 1 mV above VDD at five crossings, and
+the flash comparator's wrong 1 mV decisions at the two crossings at 1.32 V and
+-40 C.
