@@ -448,6 +448,31 @@ Fix
    The mux pair of that level is twice as wide (40 and 60 um). ``convert`` at
    ss_cold then passed every calibration check.
 
+Calibration checks in the mismatch samples
+------------------------------------------
+
+Failure
+   In the three mismatch samples of ``convert`` at tt, every normal code is
+   within the row, but 9, 9 and 2 calibration checks fail: the backend reads
+   the assisted residue 4 to 10 mV off, by nearly the same amount in every
+   sample of one calibrated stage.
+
+Cause
+   Offsets of the uncalibrated later stages and of the flash. Read from the
+   normal samples of the same runs, the outputs of stages 4 to 6 sit 4 to
+   13 mV off 2 r - D Vref (about 2 to 6.5 mV at their inputs), and those of
+   stages 2 and 3 at most 3 mV. The calibration's offset term absorbs a
+   constant offset, but the check allows one backend step.
+
+Attempts
+   1. The floating-gate flash, whose thresholds no longer move with stage 6's
+      common mode: from 11, 7 and 2 failed checks to 9, 9 and 2.
+
+Fix
+   None yet. The row stands in ``signoff/pending``. The back stages' offset is
+   larger than their input pair alone explains (about 1.8 mV sigma), and its
+   source is not found.
+
 Stage 4 without level switches
 ------------------------------
 

@@ -31,47 +31,44 @@ and the stage-1 layout are not built yet, and their rows stand in `signoff/pendi
 ## Results
 
 Every figure below is on the schematic (transistors with estimated wire loads),
-from the clean-clone `.ci/run` of commit 4ca734d (`signoff run`, 8 cores, empty
-HOME), unless a cell says otherwise. CI's own `signoff run` of this landing
-decides. The limits are the specification's, and output_cm, cmfb_convergence and
-switch_stress are the project's own rows. Rows that are missed stand in
-`signoff/pending` with their reason.
+from the clean-clone `.ci/run` of commit a337643 (`signoff run`, 8 cores, empty
+HOME, 61 min). CI's own `signoff run` of this landing decides. The limits are the
+specification's, and output_cm, cmfb_convergence and switch_stress are the
+project's own rows. Rows that are missed stand in `signoff/pending` with their
+reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| settling (stage-1 residue 22 ns into amplification) | at most 0.1 % | 0.0033 % | 0.048 % | 0.0016 % | 0.0065 % | met |
-| startup (output CM 1 us after the ramp) | at most 20 mV | 0.042 mV | 0.283 mV | 0.499 mV | 0.007 mV | met |
+| settling (stage-1 residue 22 ns into amplification) | at most 0.1 % | 0.0033 % | 0.048 % | 0.0017 % | 0.0065 % | met |
+| startup (output CM 1 us after the ramp) | at most 20 mV | 0.047 mV | 0.311 mV | 0.494 mV | 0.003 mV | met |
 | ota_swing (per side, 1.08 V, at 85 C and -40 C) | at least 0.4 V | 0.438 V, 0.529 V | 0.438 V, 0.532 V | 0.438 V, 0.532 V | 0.437 V, 0.524 V | met |
-| phase_margin (worst differential loop) | at least 55 deg | 88.0 deg | 89.2 deg | 89.5 deg | 87.1 deg | met |
-| cm_phase_margin (worst of the output CM, CMFB and replica-servo loops) | at least 45 deg | 85.6 deg | 85.7 deg | 74.1 deg | 83.2 deg | met |
-| convert (uncalibrated codes, DC inputs) | at most 24 LSB | 6.2 LSB | 8.1 LSB | 5.0 LSB | 5.4 LSB | met (runs below) |
-| ramp (64 conversions at tt) | at most 24 LSB | 6.3 LSB | | | | met |
-| analog_power (tt) | at most 2.5 mW | 1.882 mW | | | | met (runs below) |
-| convert_mismatch (3 fixed-seed samples at tt) | at most 24 LSB | no figure (9, 9 and 2 calibration checks failed) | | | | missed (runs below) |
-| output_cm (worst stage after warm-up) | at most 20 mV | 17.4 mV | 51.0 mV | 57.9 mV | 17.8 mV | missed (runs below) |
-| cmfb_convergence (left a period after a kick) | at most 0.7 | 0.167 | 0.197 | 0.220 | 0.133 | met |
+| phase_margin (worst differential loop) | at least 55 deg | 88.0 deg | 89.2 deg | 88.8 deg | 87.1 deg | met |
+| cm_phase_margin (worst of the output CM, CMFB and replica-servo loops) | at least 45 deg | 85.6 deg | 85.9 deg | 74.1 deg | 83.2 deg | met |
+| convert (uncalibrated codes, DC inputs) | at most 24 LSB | 6.2 LSB | 8.1 LSB | 5.0 LSB | 5.4 LSB | met |
+| ramp (64 conversions at tt) | at most 24 LSB | 5.3 LSB | | | | met |
+| analog_power (tt) | at most 2.5 mW | 1.882 mW | | | | met |
+| convert_mismatch (3 fixed-seed samples at tt) | at most 24 LSB | no figure (9, 9 and 2 calibration checks failed) | | | | missed |
+| output_cm (worst stage after warm-up) | at most 20 mV | 17.4 mV | 51.0 mV | 57.9 mV | 17.8 mV | missed |
+| cmfb_convergence (left a period after a kick) | at most 0.7 | 0.167 | 0.198 | 0.219 | 0.132 | met |
 | switch_stress (VDD less the largest device voltage) | at least 0 V | -0.054 V | -0.057 V | -0.060 V | -0.049 V | missed |
 | sndr, sfdr, cal_fit, noise, model_agreement and their mismatch rows | see the specification | model not built | | | | pending |
 | logic_bench, logic_reset, cal_time, route, setup_slack, hold_slack | see the specification | logic not built | | | | pending |
 
-The rows marked "runs below" come from `signoff sim signoff/pipeadc.toml convert`
-runs of this landing (the floating-gate flash, KLU and the pacing source), at the
-four corners with `--samples 0` and at tt with `--samples 3`, on the schematic. At
-every corner each calibration check passed: the backend read every assisted
-residue within one of its steps. In the mismatch samples the backend read the
-assisted residues off by a nearly constant 4 to 10 mV a sample, the input-referred
-offsets of the uncalibrated later stages and the flash, so those checks failed and
-no figure was printed. At ss_hot and ss_cold the worst output common mode comes in
-stage 6, three samples after the calibration hands over from stage 2 to stage 1
-(`doc/notes.rst`). At tt the assisted residues gave gain errors of 1.55 % (stage
-1), 1.59 % (stage 2) and 1.29 % (stage 3).
+At every corner each calibration check of `convert` passed: the backend read every
+assisted residue within one of its steps. At tt the assisted residues gave gain
+errors of 1.55 % (stage 1), 1.59 % (stage 2) and 1.29 % (stage 3). In the mismatch
+samples the backend read the assisted residues off by a nearly constant 4 to 10 mV
+a sample, the input-referred offsets of the uncalibrated later stages and the
+flash, so those checks failed and no figure was printed. At ss_hot and ss_cold the
+worst output common mode comes in stage 6, three samples after the calibration
+hands over from stage 2 to stage 1 (`doc/notes.rst`).
 
 | Figure | Value | Source |
 |---|---|---|
 | MOS devices in the whole converter | 1,884 (plan: 2,000) | `python3 benches/device_count.py` |
-| CPU time of one conversion at tt | 27.5 s of one core (plan floor: 20 s) | the `signoff sim` run of `convert` at tt of this landing, over 52 clocked periods, with KLU and the machine shared by eight runs |
-| CI wall time on 8 cores | 70 min, over the 45 min aim | the CI run above |
-| warm-up after a 2 us clock hold | 8 conversions at tt and ff_cold, 7 at ss_hot, 11 at ss_cold | the `convert` runs of this landing, counted until every stage's output common mode is within 20 mV of its settled value |
+| CPU time of one conversion at tt | 31.4 s of one core (plan floor: 20 s) | the CI run above, over 52 clocked periods, with KLU and the machine shared by eight runs (27.5 s in a `signoff sim` run) |
+| CI wall time on 8 cores | 61 min, over the 45 min aim | the CI run above |
+| warm-up after a 2 us clock hold | 8 conversions at tt and ff_cold, 7 at ss_hot, 11 at ss_cold | `convert` in the CI run above, counted until every stage's output common mode is within 20 mV of its settled value |
 
 Until the model gives the typical alphas, the coefficient registers of the code
 correction reset to zero, so "uncalibrated" here means no correction at all.
