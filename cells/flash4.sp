@@ -11,8 +11,9 @@ xd2n rw rwb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xd2p rw rwb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * gate reset to t24, low from rw rising until s1 falls
-* Stage 6 holds its outputs at vcm through the reset, and s1 falls ahead of p1, so the
-* gates are released before stage 6 moves.
+* Stage 6 holds its outputs at vcm until p2 falls, and s1 falls with p1e rising, 1 to
+* 2.5 ns later, as stage 6 starts to amplify. The gates therefore take as their zero
+* whatever stage 6 has moved by then, alike for every threshold.
 xg1na rgb s1 gm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xg1nb gm rw vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xg1pa rgb s1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
