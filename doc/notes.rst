@@ -405,8 +405,8 @@ Fix
    times at the input, and its inputs were made 2/0.2 um (about 15 mV sigma
    at the input). In ``signoff sim`` runs of ``convert`` with it, the
    calibration checks passed at tt, ss_hot, ss_cold and ff_cold, and the
-   ``flash`` bench at tt kept every threshold within 6 mV of its value at input
-   common modes of 0.55, 0.6 and 0.65 V.
+   ``flash`` bench at those four corners kept every threshold within 6 mV of
+   its value at input common modes of 0.55, 0.6 and 0.65 V.
 
 Stage 6 held down by the flash inputs
 -------------------------------------
@@ -442,7 +442,7 @@ Cause
    plain PMOS and NMOS of the ladder's mux conduct least at ss_cold. The
    assisting stage 2 puts its whole sampling capacitor (0.75 pF a side) on the
    bus, which kicked vln 36 mV up, and the bus recovered with a time constant
-   of about 5 ns.
+   of about 4 ns.
 
 Fix
    The mux pair of that level is twice as wide (40 and 60 um). ``convert`` at
@@ -459,8 +459,8 @@ Failure
 
 Cause
    Offsets of the uncalibrated later stages and of the flash. Read from the
-   normal samples of the same runs, the outputs of stages 4 to 6 sit 4 to
-   13 mV off 2 r - D Vref (about 2 to 6.5 mV at their inputs), and those of
+   normal samples of the same runs, the outputs of stages 4 to 6 sit up to
+   13 mV off 2 r - D Vref (up to 6.5 mV at their inputs), and those of
    stages 2 and 3 at most 3 mV. The calibration's offset term absorbs a
    constant offset, but the check allows one backend step.
 
