@@ -4,7 +4,10 @@ kelpie-pipe is a 10-bit, 20 MS/s pipelined ADC for one baseband channel of a rad
 receiver, on IHP SG13G2 `sg13_lv` devices. It converts a 0.8 Vpp differential input
 at 0.6 V common mode from a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C). Six 1.5-bit
 stages feed a 4-bit flash. Each stage is a non-flip-around gain-of-two MDAC on MIM
-capacitors with a telescopic OTA and two StrongARM comparators. The OTA loads take
+capacitors with a telescopic OTA and two StrongARM comparators. Each of the flash's
+fifteen comparators decides between two floating gates, moved by the input and by
+a ladder step through equal capacitors, so its threshold does not follow the input
+common mode. The OTA loads take
 `vbp` from a replica half-OTA servoed to `vcm` for about half their current, and an
 error amplifier in each MDAC integrates the sensed output common mode onto the
 other half. At power-up the converter calibrates stages 3, 2 and 1 by
