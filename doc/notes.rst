@@ -414,6 +414,7 @@ Stage 6 held down by the flash inputs
 Failure
    With the floating-gate flash and the 0.5 pF absorbers still on its
    inputs, stage 6's gain at the end of amplification was 1.75 at ss_hot
+   (``signoff sim`` runs of ``convert``, schematic)
    (1.86 with the four-input flash, 1.94 at tt), and one calibration check of
    ``convert`` failed by 1.05 backend steps, with the flash reading stage 6
    correctly.
@@ -426,13 +427,15 @@ Cause
 Fix
    The absorbers were removed, since the strobe's kick now reaches both gates
    of a comparator alike. ``convert`` then met its row at all four corners
-   with every calibration check passed.
+   with every calibration check passed (``signoff sim`` runs, and the
+   clean-clone CI runs of commits a337643 and d1ae0f4, schematic).
 
 Level bus short near mid-rail at ss_cold
 ----------------------------------------
 
 Failure
-   The first ``convert`` run at ss_cold that reached its end failed two
+   The first ``convert`` run at ss_cold that reached its end (``signoff sim``,
+   schematic, with the floating-gate flash) failed two
    calibration checks: while stage 2 assisted the calibration of stage 1 at
    the lowest level (T = Vref/4), its residue was 11.8 mV off, with the sign of
    pn, so its sampling capacitor took about 6 mV less than the level.
@@ -452,7 +455,8 @@ Calibration checks in the mismatch samples
 ------------------------------------------
 
 Failure
-   In the three mismatch samples of ``convert`` at tt, every normal code is
+   In the three mismatch samples of ``convert`` at tt (clean-clone CI runs of
+   commits a337643 and d1ae0f4, schematic), every normal code is
    within the row, but 9, 9 and 2 calibration checks fail: the backend reads
    the assisted residue 4 to 10 mV off, by nearly the same amount in every
    sample of one calibrated stage.
