@@ -11,6 +11,9 @@ convert: whole converter on DC inputs and in calibration mode
 .func fall(n) {rise(n)+period/2}
 .csparam stop={rise(last_sample+5)}
 
+* clock
+vclk clk_src 0 pulse(0 {vdd} {first_edge} {edge} {edge} {period/2-edge} {period})
+
 * input, placed 20 ns before the rising edge that samples it, inside p2
 .func placed(k) {rise(lead_in+k)-20n}
 vinp inp_src 0 pwl(0 0 {supply_ramp} 0.6

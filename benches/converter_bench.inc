@@ -51,8 +51,7 @@ rrefn refn_src vrefn 10
 rcm cm_src vcm 10
 ibias vdd ibias pwl(0 0 {supply_ramp} 10u)
 
-* clock
-vclk clk_src 0 pulse(0 {vdd} {first_edge} {edge} {edge} {period/2-edge} {period})
+* clock through 50 ohm, from a source vclk at clk_src that each bench places
 rclk clk_src clk 50
 
 * input and control pins

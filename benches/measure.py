@@ -471,13 +471,24 @@ def _bind(netlist, instance, path, bindings):
 
 
 def bootstrap_devices(netlist, instance, driver="switch_bootstrap"):
-    """Every MOS of each bootstrap driver below a top-level instance, and every MOS a driver's gate drives.
+    """Every MOS of each bootstrap driver below an instance, and every MOS a driver's gate drives.
 
+    The instance is a top-level name or a dotted path below one (xadc.xstage1).
     Returns {device path: (drain, gate, source)} with ngspice node names.
     """
-    found = [item for item in netlist["top"] if item[0] == instance]
+    names = instance.split(".")
+    found = [item for item in netlist["top"] if item[0] == names[0]]
     if len(found) != 1:
-        raise KeyError(f"no single top-level instance {instance}")
+        raise KeyError(f"no single top-level instance {names[0]}")
+    item, path, bindings = found[0], [], {}
+    for name in names[1:]:
+        if item[2] not in netlist["cells"]:
+            raise KeyError(f"no subcircuit {item[2]} for {'.'.join(path + [item[0]])}")
+        inner = _bind(netlist, item, path, bindings)
+        children = [child for child in netlist["cells"][item[2]][1] if child[0] == name]
+        if len(children) != 1:
+            raise KeyError(f"no single instance {name} in {item[2]}")
+        item, path, bindings = children[0], path + [item[0]], inner
     devices = {}
 
     def mos_terminals(cell_instances, path, bindings):
@@ -510,7 +521,7 @@ def bootstrap_devices(netlist, instance, driver="switch_bootstrap"):
             if child[2] != driver and child[2] in netlist["cells"]:
                 walk(child, here, inner)
 
-    walk(found[0], [], {})
+    walk(item, path, bindings)
     if not devices:
         raise ValueError(f"no bootstrap driver below {instance}")
     return devices

@@ -57,6 +57,7 @@ def write_deck(folder, part, values, header, netlist):
              f".param lead_in={LEAD_IN}",
              ".func placed(k) {rise(lead_in+k)-20n}",
              f".csparam stop={{rise(lead_in+{len(values) + convert_post.PIPELINE_PERIODS})}}"]
+    lines.append("vclk clk_src 0 pulse(0 {vdd} {first_edge} {edge} {edge} {period/2-edge} {period})")
     lines += input_sources(values)
     for name in ("cal1", "cal2", "cal3", "lvl0", "lvl1", "pn"):
         lines.append(f"v{name} {name}_src 0 0")

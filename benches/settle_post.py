@@ -16,34 +16,53 @@ STRETCH = 2.0
 KICK_FLOOR = 0.01
 KICK_FLOOR_V = 50e-6
 CM_LIMIT = 20e-3
-NETLIST = ["benches/settle.sp", "cells/stage.sp", "cells/mdac_front.sp", "cells/switch_bootstrap.sp"]
-SIGNALS = ["v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)", "v(p1)", "v(p2)", "v(p1e)", "v(p2e)",
-           "v(vcm)", "v(vdd)", "v(vbp)", "v(xstage1.cm)", "@ikick[current]"]
+FULL_SCALE = 0.8
+NETLIST = ["benches/converter_bench.inc", "cells/adc.sp", "cells/stage.sp", "cells/mdac_front.sp",
+           "cells/switch_bootstrap.sp"]
+STAGE = "xadc.xstage1"
+SIGNALS = ["v(xadc.r1p)", "v(xadc.r1n)", "v(xadc.r2p)", "v(xadc.r2n)", "v(xadc.p1)", "v(xadc.p2)",
+           "v(xadc.p1e)", "v(xadc.p2e)", "v(vcm)", "v(vdd)", "v(xadc.vbp)", f"v({STAGE}.cm)", "@ikick[current]"]
 
 
 def step_figures(time, residue, starts, ends, reads):
-    """Settling error of the step phase, read against the stretched phase two periods later.
+    """Settling error of the phase two before each stretched one, as a share of the full-scale step.
 
-    The longest amplification phase is the stretched one, whose end gives the
-    settled residue. The input steps into the phase two before it and was at
-    the opposite end of the range one phase earlier, so the error is taken as
-    a share of that full-scale step. Returns the error (%), the residue before
-    the step, at 22 ns and settled, and the read time.
+    The input alternates in sign from sample to sample, so the phase two
+    before a stretched one amplifies the same input after the same history,
+    and the end of the stretched phase gives its settled residue. Returns
+    (error %, residue at 22 ns, settled residue, read time) for each
+    stretched phase, in time order.
     """
     lengths = ends - starts
-    stretched = int(np.argmax(lengths))
-    if lengths[stretched] < STRETCH * np.median(lengths):
+    stretched = np.nonzero(lengths >= STRETCH * np.median(lengths))[0]
+    if stretched.size == 0:
         raise ValueError("no stretched amplification phase")
-    if stretched < 3:
-        raise ValueError("fewer than three amplification phases before the stretched one")
-    step, before = stretched - 2, stretched - 3
-    if lengths[step] < WINDOW:
-        raise ValueError(f"the step phase lasts {lengths[step] * 1e9:.2f} ns, less than the settling window")
-    settled = measure.sample_at(time, residue, reads[stretched])[0]
-    previous = measure.sample_at(time, residue, reads[before])[0]
-    at = starts[step] + WINDOW
-    error = measure.settling_error_pct(time, residue, starts[step], WINDOW, settled, settled - previous)
-    return error, previous, measure.sample_at(time, residue, at)[0], settled, at
+    steps = []
+    for index in stretched:
+        step = index - 2
+        if step < 0 or step in stretched or step + 1 in stretched:
+            raise ValueError("a stretched amplification phase has fewer than two normal phases before it")
+        if lengths[step] < WINDOW:
+            raise ValueError(f"the step phase lasts {lengths[step] * 1e9:.2f} ns, less than the settling window")
+        settled = measure.sample_at(time, residue, reads[index])[0]
+        at = starts[step] + WINDOW
+        error = measure.settling_error_pct(time, residue, starts[step], WINDOW, settled, FULL_SCALE)
+        steps.append((error, measure.sample_at(time, residue, at)[0], settled, at))
+    return steps
+
+
+def sign_figures(steps):
+    """Residues and errors of the positive and negative steps, and the worse error as error_pct."""
+    signs = ["positive" if settled > 0 else "negative" for _, _, settled, _ in steps]
+    if sorted(signs) != ["negative", "positive"]:
+        raise ValueError("the record needs one stretched phase for each sign of the residue")
+    figures = {}
+    for sign, (error, at_window, settled, _) in zip(signs, steps):
+        figures[f"residue_at_22ns_{sign}_v"] = at_window
+        figures[f"residue_settled_{sign}_v"] = settled
+        figures[f"error_{sign}_pct"] = error
+    figures["error_pct"] = max(error for error, _, _, _ in steps)
+    return figures
 
 
 def kick_figures(time, current, common, reads):
@@ -92,9 +111,8 @@ def warmup_periods(time, pairs, vcm, start, stop, limit):
 
 
 def stress_devices():
-    netlist = measure.read_netlist([os.path.join(ROOT, path) for path in NETLIST],
-                                   title_files=[os.path.join(ROOT, NETLIST[0])])
-    return measure.bootstrap_devices(netlist, "xstage1")
+    netlist = measure.read_netlist([os.path.join(ROOT, path) for path in NETLIST])
+    return measure.bootstrap_devices(netlist, STAGE)
 
 
 def stress_vectors(devices):
@@ -105,39 +123,39 @@ def stress_vectors(devices):
 def settle_figures(time, columns, vdd, devices):
     figures = {}
     clock = {}
-    running = measure.crossings(time, columns["v(p1)"], vdd / 2, rising=True)
+    running = measure.crossings(time, columns["v(xadc.p1)"], vdd / 2, rising=True)
     if running.size == 0:
         raise ValueError("the clock never runs")
     for phase in ("p1", "p2"):
-        starts, ends = measure.high_phases(time, columns[f"v({phase})"], vdd)
+        starts, ends = measure.high_phases(time, columns[f"v(xadc.{phase})"], vdd)
         starts, ends = starts[starts >= running[0]], ends[starts >= running[0]]
-        early = measure.crossings(time, columns[f"v({phase}e)"], vdd / 2, rising=False)
+        early = measure.crossings(time, columns[f"v(xadc.{phase}e)"], vdd / 2, rising=False)
         clock[phase] = (starts, ends, measure.phase_end_reads(starts, ends, early, END_MARGIN))
 
-    # read the residue step of stage 1
+    # read the residue of stage 1 at both signs
     starts, ends, reads = clock["p2"]
-    residue = columns["v(o1p)"] - columns["v(o1n)"]
-    error, previous, at_window, settled, at = step_figures(time, residue, starts, ends, reads)
-    figures["residue_before_v"] = previous
-    figures["residue_at_22ns_v"] = at_window
-    figures["residue_settled_v"] = settled
-    figures["output_cm_v"] = measure.sample_at(time, (columns["v(o1p)"] + columns["v(o1n)"]) / 2, at)[0]
-    cmc = columns["v(xstage1.cm)"] - columns["v(vbp)"]
-    figures["cmc_offset_mv"] = 1000 * measure.sample_at(time, cmc, at)[0]
+    first = (columns["v(xadc.r1p)"], columns["v(xadc.r1n)"])
+    second = (columns["v(xadc.r2p)"], columns["v(xadc.r2n)"])
+    residue = first[0] - first[1]
+    common = (first[0] + first[1]) / 2
+    steps = step_figures(time, residue, starts, ends, reads)
+    figures.update(sign_figures(steps))
+    for _, _, settled, at in steps:
+        sign = "positive" if settled > 0 else "negative"
+        figures[f"output_cm_{sign}_v"] = measure.sample_at(time, common, at)[0]
+    cmc = columns[f"v({STAGE}.cm)"] - columns["v(xadc.vbp)"]
+    figures["cmc_offset_mv"] = 1000 * measure.sample_at(time, cmc, steps[0][3])[0]
 
     # fit the decay after the CMFB kick
-    common = (columns["v(o1p)"] + columns["v(o1n)"]) / 2
-    charge, first, factor = kick_figures(time, columns["@ikick[current]"], common, reads)
+    charge, deviation, factor = kick_figures(time, columns["@ikick[current]"], common, reads)
     figures["kick_fc"] = 1e15 * charge
-    figures["kick_cm_mv"] = 1000 * first
+    figures["kick_cm_mv"] = 1000 * deviation
     figures["cmfb_factor"] = factor
 
-    # take the worst common mode of stages 1 and 2 from the phase before the step to the kick
-    stretched = int(np.argmax(ends - starts))
-    window_start = starts[stretched - 3]
+    # take the worst common mode of stages 1 and 2 from the first step phase to the kick
+    window_start = steps[0][3] - WINDOW
     kick_start = time[np.nonzero(columns["@ikick[current]"] > 0.5 * np.max(columns["@ikick[current]"]))[0][0]]
-    pairs = [((columns["v(o1p)"], columns["v(o1n)"]), reads),
-             ((columns["v(o2p)"], columns["v(o2n)"]), clock["p1"][2])]
+    pairs = [(first, reads), (second, clock["p1"][2])]
     figures["cm_error_mv"] = 1000 * abs(common_mode_error(time, pairs, columns["v(vcm)"], window_start, kick_start))
     try:
         figures["warmup_periods"] = warmup_periods(time, pairs, columns["v(vcm)"], running[0], kick_start, CM_LIMIT)
@@ -149,7 +167,6 @@ def settle_figures(time, columns, vdd, devices):
     (largest, device, pair), _ = measure.terminal_stress(devices, voltages)
     figures["stress_max_v"] = largest
     figures["stress_margin_v"] = vdd - largest
-    figures["error_pct"] = error
     return figures, device, pair
 
 
@@ -167,9 +184,11 @@ def main(folder):
     vdd = float(np.max(columns["v(vdd)"]))
     figures, device, pair = settle_figures(time, columns, vdd, devices)
     print(f"settle: largest stress {figures['stress_max_v']:.3f} V ({pair}) on {device}")
-    formats = {"residue_before_v": ".5f", "residue_at_22ns_v": ".5f", "residue_settled_v": ".5f",
-               "output_cm_v": ".4f", "cmc_offset_mv": ".2f", "kick_fc": ".2f", "kick_cm_mv": ".2f",
-               "cmfb_factor": ".3f", "cm_error_mv": ".2f", "warmup_periods": "d", "stress_max_v": ".3f", "stress_margin_v": ".3f",
+    formats = {"residue_at_22ns_positive_v": ".5f", "residue_settled_positive_v": ".5f",
+               "error_positive_pct": ".5f", "output_cm_positive_v": ".4f",
+               "residue_at_22ns_negative_v": ".5f", "residue_settled_negative_v": ".5f",
+               "error_negative_pct": ".5f", "output_cm_negative_v": ".4f",
+               "cmc_offset_mv": ".2f", "kick_fc": ".2f", "kick_cm_mv": ".2f", "cmfb_factor": ".3f", "cm_error_mv": ".2f", "warmup_periods": "d", "stress_max_v": ".3f", "stress_margin_v": ".3f",
                "error_pct": ".5f"}
     for name, form in formats.items():
         if name in figures:

@@ -408,12 +408,12 @@ def test_ideal_residue_and_ramp_end():
 
 # settling
 
-def residue_record(lengths, targets, tau):
-    """A residue that settles from zero to each target in its amplification phase, with exponent tau."""
+def residue_record(lengths, targets, taus):
+    """A residue that settles from zero to each target in its amplification phase, with each exponent."""
     step = 0.02e-9
     starts, time_points, values = [], [], []
     now = 0.0
-    for length, target in zip(lengths, targets):
+    for length, target, tau in zip(lengths, targets, taus):
         now += 27e-9
         starts.append(now)
         span = np.arange(0, length, step)
@@ -427,24 +427,48 @@ def residue_record(lengths, targets, tau):
     return time, residue, starts, ends, ends - 0.4e-9
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_step_figures_of_an_exponential(sign):
-    print(f"settling of a {sign * 0.38:+.2f} V step")
-    lengths = [23e-9] * 6 + [200e-9, 23e-9]
-    targets = [-0.38 * sign] * 4 + [0.38 * sign, -0.38 * sign, 0.38 * sign, 0.0]
+@pytest.mark.parametrize("first", [1, -1])
+def test_step_figures_of_an_exponential(first):
+    print(f"settling of alternating residues, stretched at {first * 0.38:+.2f} V, then {-first * 0.38:+.2f} V")
+    lengths = [23e-9] * 5 + [120e-9] + [23e-9] * 5 + [120e-9] + [23e-9] * 2
+    targets = [0.38 * first * (-1) ** (index + 1) for index in range(6)]
+    targets += [-target for target in targets] + [-0.38 * first] * 2
+    taus = [2.4e-9] * 6 + [3.6e-9] * 8
+    time, residue, starts, ends, reads = residue_record(lengths, targets, taus)
+    steps = settle_post.step_figures(time, residue, starts, ends, reads)
+    assert len(steps) == 2
+    for (error, at_window, settled, at), phase, target, tau in zip(steps, (3, 9), (0.38 * first, -0.38 * first),
+                                                                   (2.4e-9, 3.6e-9)):
+        assert settled == pytest.approx(target, abs=1e-9)
+        assert at == pytest.approx(starts[phase] + 22e-9)
+        assert at_window == pytest.approx(target * (1 - math.exp(-22e-9 / tau)), rel=1e-4)
+        assert error == pytest.approx(100 * 0.38 * math.exp(-22e-9 / tau) / 0.8, rel=0.01)
+    assert steps[1][0] > 5 * steps[0][0]
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_sign_figures_take_the_worse_step_in_either_order(worse):
+    steps = [(0.031, 0.3789, 0.3791, 1e-6), (0.112, -0.3782, -0.3791, 2e-6)]
+    if worse:
+        steps.reverse()
+    figures = settle_post.sign_figures(steps)
+    assert figures["error_pct"] == pytest.approx(0.112)
+    assert figures["error_positive_pct"] == pytest.approx(0.031)
+    assert figures["error_negative_pct"] == pytest.approx(0.112)
+    assert figures["residue_at_22ns_negative_v"] == pytest.approx(-0.3782)
+    with pytest.raises(ValueError):
+        settle_post.sign_figures(steps[:1])
+    with pytest.raises(ValueError):
+        settle_post.sign_figures([steps[0], steps[0]])
+
+
+def test_step_figures_refuse_a_record_without_two_normal_phases_before_the_stretch():
     tau = 2.4e-9
-    time, residue, starts, ends, reads = residue_record(lengths, targets, tau)
-    error, previous, at_window, settled, at = settle_post.step_figures(time, residue, starts, ends, reads)
-    assert settled == pytest.approx(0.38 * sign, abs=1e-9)
-    assert previous == pytest.approx(-0.38 * sign, abs=1e-4)
-    assert at == pytest.approx(starts[4] + 22e-9)
-    assert error == pytest.approx(100 * 0.38 * math.exp(-22e-9 / tau) / 0.76, rel=0.01)
-    with pytest.raises(ValueError):
-        settle_post.step_figures(time, residue, starts, ends, reads[:1].repeat(8))
-    plain = [23e-9] * 8
-    time, residue, starts, ends, reads = residue_record(plain, targets, tau)
-    with pytest.raises(ValueError):
-        settle_post.step_figures(time, residue, starts, ends, reads)
+    for lengths in ([23e-9] * 8, [23e-9] + [120e-9] + [23e-9] * 6, [23e-9] * 4 + [120e-9, 23e-9, 120e-9, 23e-9],
+                    [20e-9] * 4 + [120e-9] + [20e-9] * 3):
+        time, residue, starts, ends, reads = residue_record(lengths, [0.38] * 8, [tau] * 8)
+        with pytest.raises(ValueError):
+            settle_post.step_figures(time, residue, starts, ends, reads)
 
 
 def test_kick_figures_of_a_known_decay():
@@ -483,6 +507,7 @@ DECK = """Toy bench
 .include cells/stage.sp
 xs1 in out vdd 0 toy_stage
 xs2 out far vdd 0 toy_stage
+xpair in far vdd 0 toy_pair
 .control
 xnot a control line
 .endc
@@ -499,6 +524,10 @@ xb2 vcm g2 en vdd vss toy_driver
 xs2 vout g2 vcm vss sg13_lv_nmos w=1u
 + l=0.13u
 xs3 vout en vcm vss sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt toy_pair vin vout vdd vss
+xs1 vin mid vdd vss toy_stage
+xs2 mid vout vdd vss toy_stage
 .ends
 .subckt toy_driver vin gate en vdd vss
 xm1 ct gate vdd ct sg13_lv_pmos w=1u l=0.13u ; boost
@@ -529,6 +558,20 @@ def test_bootstrap_devices_follow_the_hierarchy(tmp_path):
     assert "xs2.xm.xs1" in measure.bootstrap_devices(netlist, "xs2", driver="toy_driver")
     with pytest.raises(KeyError):
         measure.bootstrap_devices(netlist, "xs3", driver="toy_driver")
+
+
+def test_bootstrap_devices_below_a_nested_instance(tmp_path):
+    print("drivers of the second stage inside a toy pair")
+    netlist = toy_netlist(tmp_path)
+    devices = measure.bootstrap_devices(netlist, "xpair.xs2", driver="toy_driver")
+    assert len(devices) == 6
+    assert devices["xpair.xs2.xm.xs1"] == ("far", "xpair.xs2.xm.g1", "xpair.mid")
+    assert devices["xpair.xs2.xm.xb1.xm2"] == ("xpair.xs2.xm.g1", "xpair.xs2.xm.en", "0")
+    assert not any(name.startswith("xpair.xs1") for name in devices)
+    with pytest.raises(KeyError):
+        measure.bootstrap_devices(netlist, "xpair.xs3", driver="toy_driver")
+    with pytest.raises(ValueError):
+        measure.bootstrap_devices(netlist, "xs1.xm.xb1.xm1", driver="toy_driver")
 
 
 def test_netlist_refuses_broken_files(tmp_path):
