@@ -72,7 +72,10 @@ set wr_vecnames
 save v(o1p) v(o1n) v(o2p) v(o2n) v(vinp) v(vinn) v(vrefp) v(vrefn) v(p1) v(p2) v(vdd)
 
 * run from all nodes at zero, so bias and servo start up on their own
-tran 0.5n 3u 0 2n uic
+* Steps of up to 2 ns stopped with "timestep too small" at ibias at ss_cold,
+* where p1 rose 0.69 us into the ramp from a 0.75 V supply. Steps of up to
+* 1 ns pass and cost no more time.
+tran 0.5n 3u 0 1n uic
 wrdata startup.dat v(o1p) v(o1n) v(o2p) v(o2n) v(vinp) v(vinn) v(vrefp) v(vrefn) v(p1) v(p2) v(vdd)
 .endc
 .end

@@ -18,7 +18,7 @@ xm9 vtail vtail vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.48p ad=0.48p ps=2.5u pd
 
 * input common mode, one finger of the OTA input devices
 xm10 vcmi vcn inx vss sg13_lv_nmos w=16u l=0.6u ng=1 as=3.84p ad=3.84p ps=16.5u pd=16.5u  $ one cascode finger
-xm11 inx vcmi vss vss sg13_lv_nmos w=5u l=0.6u ng=1 as=1.2p ad=1.2p ps=5.5u pd=5.5u  $ one input finger at 12.5 uA
+xm11 inx vcmi vss vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.2p ad=1.2p ps=5.5u pd=5.5u  $ one input finger at 12.5 uA
 
 * NMOS cascode gate
 xm12 vcn vcn vcny vss sg13_lv_nmos w=6u l=0.6u ng=1 as=1.44p ad=1.44p ps=6.5u pd=6.5u  $ cascode replica
@@ -29,7 +29,7 @@ xm14 vcpy vcp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.48p ad=0.48p ps=2.5u pd
 xm15 vcp vcp vcpy vdd sg13_lv_pmos w=12u l=0.4u ng=2 as=2.88p ad=2.88p ps=12.5u pd=12.5u  $ cascode replica
 
 * replica half-OTA, one input finger with its share of each OTA device
-xr1 rx vcmi vss vss sg13_lv_nmos w=5u l=0.6u ng=1 as=1.2p ad=1.2p ps=5.5u pd=5.5u
+xr1 rx vcmi vss vss sg13_lv_nmos w=5u l=0.3u ng=1 as=1.2p ad=1.2p ps=5.5u pd=5.5u
 xr2 rep vcn rx vss sg13_lv_nmos w=16u l=0.6u ng=1 as=3.84p ad=3.84p ps=16.5u pd=16.5u
 xr3 rep vcp ry vdd sg13_lv_pmos w=32u l=0.4u ng=2 as=7.68p ad=7.68p ps=32.5u pd=32.5u
 xr4 ry vbp vdd vdd sg13_lv_pmos w=21u l=0.6u ng=1 as=5.04p ad=5.04p ps=21.5u pd=21.5u

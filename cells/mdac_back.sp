@@ -74,11 +74,11 @@ xmcs cms gps vcm vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=0.88u
 * error amplifier, cms against vcm, integrates onto the load gates
 * It sees no error while the outputs are reset, so cmc holds its value from one
 * amplification phase to the next. The source resistor sets its transconductance
-* near 9 uS, so about half of the error is removed a period against the control
-* gates of this stage, and keeps it linear over the whole error range.
+* near 11 uS, scaled from stage 1's to the control gates of this stage, and keeps
+* it linear over the whole error range.
 xe1 ed cms es1 vss sg13_lv_nmos w=8u l=1u ng=1 as=1.92p ad=1.92p ps=8.5u pd=8.5u  $ weak inversion, 1.4 mV sigma offset, gate small against Cc
 xe2 cmo vcm es2 vss sg13_lv_nmos w=8u l=1u ng=1 as=1.92p ad=1.92p ps=8.5u pd=8.5u
-xer es1 es2 vss rhigh w=0.5u l=62u  $ about 200 kohm
+xer es1 es2 vss rhigh w=0.5u l=53u  $ about 172 kohm
 xe3 ed ed vdd vdd sg13_lv_pmos w=16.8u l=1.2u ng=1 as=4.03p ad=4.03p ps=17.3u pd=17.3u  $ load density, rests near vbp
 xe4 cmo ed vdd vdd sg13_lv_pmos w=16.8u l=1.2u ng=1 as=4.03p ad=4.03p ps=17.3u pd=17.3u
 xe5 es1 vtail vss vss sg13_lv_nmos w=4u l=4u ng=1 as=0.96p ad=0.96p ps=4.5u pd=4.5u  $ 5 uA a side, large for matching

@@ -2,8 +2,8 @@
 .subckt ota_back inp inn outp outn cmc vbp vcn vcp vdd vss
 
 * input pair, tail-less
-xm1 xp inp vss vss sg13_lv_nmos w=15u l=0.6u ng=3 as=3.6p ad=3.6p ps=15.5u pd=15.5u  $ 37.5 uA a side at tt, 3 fingers of the vcmi replica
-xm2 xn inn vss vss sg13_lv_nmos w=15u l=0.6u ng=3 as=3.6p ad=3.6p ps=15.5u pd=15.5u
+xm1 xp inp vss vss sg13_lv_nmos w=15u l=0.3u ng=3 as=3.6p ad=3.6p ps=15.5u pd=15.5u  $ 37.5 uA a side at tt, 3 fingers of the vcmi replica
+xm2 xn inn vss vss sg13_lv_nmos w=15u l=0.3u ng=3 as=3.6p ad=3.6p ps=15.5u pd=15.5u
 
 * NMOS cascodes
 xm3 outn vcn xp vss sg13_lv_nmos w=48u l=0.6u ng=3 as=11.52p ad=11.52p ps=48.5u pd=48.5u

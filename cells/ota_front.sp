@@ -2,8 +2,8 @@
 .subckt ota_front inp inn outp outn cmc vbp vcn vcp vdd vss
 
 * input pair, tail-less
-xm1 xp inp vss vss sg13_lv_nmos w=80u l=0.6u ng=16 as=19.2p ad=19.2p ps=80.5u pd=80.5u  $ 200 uA a side at tt, 16 fingers of the vcmi replica
-xm2 xn inn vss vss sg13_lv_nmos w=80u l=0.6u ng=16 as=19.2p ad=19.2p ps=80.5u pd=80.5u
+xm1 xp inp vss vss sg13_lv_nmos w=80u l=0.3u ng=16 as=19.2p ad=19.2p ps=80.5u pd=80.5u  $ 200 uA a side at tt, 16 fingers of the vcmi replica, short for gm/Id and a light top plate
+xm2 xn inn vss vss sg13_lv_nmos w=80u l=0.3u ng=16 as=19.2p ad=19.2p ps=80.5u pd=80.5u
 
 * NMOS cascodes
 xm3 outn vcn xp vss sg13_lv_nmos w=256u l=0.6u ng=16 as=61.44p ad=61.44p ps=256.5u pd=256.5u

@@ -2,8 +2,8 @@
 .subckt ota_middle inp inn outp outn cmc vbp vcn vcp vdd vss
 
 * input pair, tail-less
-xm1 xp inp vss vss sg13_lv_nmos w=25u l=0.6u ng=5 as=6p ad=6p ps=25.5u pd=25.5u  $ 62.5 uA a side at tt, 5 fingers of the vcmi replica
-xm2 xn inn vss vss sg13_lv_nmos w=25u l=0.6u ng=5 as=6p ad=6p ps=25.5u pd=25.5u
+xm1 xp inp vss vss sg13_lv_nmos w=25u l=0.3u ng=5 as=6p ad=6p ps=25.5u pd=25.5u  $ 62.5 uA a side at tt, 5 fingers of the vcmi replica
+xm2 xn inn vss vss sg13_lv_nmos w=25u l=0.3u ng=5 as=6p ad=6p ps=25.5u pd=25.5u
 
 * NMOS cascodes
 xm3 outn vcn xp vss sg13_lv_nmos w=80u l=0.6u ng=5 as=19.2p ad=19.2p ps=80.5u pd=80.5u

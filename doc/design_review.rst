@@ -288,6 +288,13 @@ case that rests on one of them is marked "not covered in CI".
        in stages 1 and 2. Changed after case 33: 20 um with a 10 um dummy,
        0.3 ns with the whole top plate at ss_cold.
      - Stretch row ``sndr_9mhz``, which waits for the model (not built yet).
+   * - 55
+     - S
+     - The stage-1 loop crossed unity at 49.5 MHz at ss_hot (3.2 ns, budget
+       2.4 ns), and 2 ns solver steps hid the tail.
+     - 0.3 um input pairs, and ``settle`` simulates the whole converter at
+       0.1 ns.
+     - Row ``settling``.
 
 
 Review of the common-mode feedback as built

@@ -712,6 +712,74 @@ Fix
    Devices are widened only by adding fingers, and every finger keeps the
    widths of the replica (5, 16 and 21 um).
 
+Stage-1 settling at ss_hot
+--------------------------
+
+Failure
+   The ``settle`` bench carried stages 1 to 3 alone and let the solver take
+   2 ns steps through the settling tail. At ss_hot it printed 0.0475 %, and
+   the same deck held to 0.1 ns steps printed 0.0973 % (``signoff sim``,
+   schematic). Rebuilt on the whole converter with 0.1 ns steps and an input
+   that alternates between +0.392 V and -0.392 V, it gave 0.0222 % at tt,
+   0.0998 % at ss_hot, 0.0332 % at ss_cold and 0.0125 % at ff_cold, so
+   ss_hot met the 0.1 % row by a quarter of a percent of it. A constant
+   +0.392 V input gave 0.054 % at ss_hot, with reltol 3e-4 and 1e-3 alike.
+
+Cause
+   The stage-1 loop crossed unity at 49.5 MHz at ss_hot (``loop``), a time
+   constant of 3.2 ns against the 2.4 ns of the settling budget. The input
+   pairs (80/0.6 um in ota_front) put 0.24 pF on each top plate, which held
+   the feedback factor near 0.27, and ran at a gm/Id of 13 (own operating
+   point deck at ss_hot). The
+   shared bias lines were not the cause. With 10 pF on vcn and vcp, the
+   ripple on vcn in an amplification phase fell from 20 mV to 2.5 mV, but the
+   residue error at 22 ns only from 0.742 mV to 0.714 mV (own three-stage deck
+   with 0.1 ns steps, ss_hot).
+
+Attempts
+   In the same three-stage deck at ss_hot, the residue error at 22 ns was
+   0.742 mV as built, 0.366 mV with every ota_front device a quarter wider
+   (a quarter more current), and 0.353, 0.211 and 0.165 mV with every OTA
+   input pair and both replica input fingers 0.45, 0.35 and 0.3 um long. At
+   0.3 um the loop crossed unity at 65.7 MHz and the ``swing`` bench's gains
+   at 85 C were 47.2 dB (ota_front) and 47.0 dB (ota_back), against 48.2 dB
+   and 46.4 dB at 0.6 um. In the whole converter the 0.3 um inputs alone left
+   the CMFB slower (convergence factor 0.315 against 0.206 at ss_cold, 11
+   periods of warm-up against 9). The stronger input pairs answer a change of
+   load current with a smaller change of output common mode, so each period's
+   correction is smaller.
+
+Fix
+   Every OTA input pair and the two replica input fingers are 0.3 um long, and
+   the CMFB error amplifiers' source resistors are about a fifth smaller
+   (21, 97 and 172 kohm) to restore the loop's pace. ``settle`` then gave
+   0.0118 % at tt, 0.0274 % at ss_hot, 0.0184 % at ss_cold and 0.0100 % at
+   ff_cold, with convergence factors of 0.202, 0.218, 0.238 and 0.164
+   (``signoff sim``, schematic). The stage-1 loop crosses unity at 65.7 MHz
+   at ss_hot (``loop``). In ``convert`` the codes stayed within 6.2, 8.1, 5.0
+   and 5.4 LSB (tt, ss_hot, ss_cold, ff_cold) and the output common mode
+   within 15.1 mV at tt and 17.0 mV at ff_cold, while ss_hot (51.0 mV) and
+   ss_cold (64.8 mV, 57.9 mV before) still miss the project's 20 mV row after
+   the hand-over. The input pairs' offset grows by about the square root of
+   two.
+
+Start-up bench stopped at ss_cold
+---------------------------------
+
+Failure
+   With the 0.3 um input pairs, the ``startup`` bench stopped at ss_cold with
+   "timestep too small" at ibias, 0.69 us into its 1 us ramp, at the same
+   picosecond with and without KLU and with rshunt at 1e9 (``signoff sim``,
+   schematic).
+
+Cause
+   p1 was rising from a supply of 0.75 V while the solver took steps of 1 to
+   1.7 ns. reltol = 1e-4 or trtol = 1 passed, at about twice the CPU time.
+
+Fix
+   The bench's maximum step is 1 ns, which passed in the same time as before
+   (0.488 mV at ss_cold).
+
 Crossed corners
 ---------------
 
@@ -761,19 +829,21 @@ corners.
        12 mV from a threshold (ff_lv_hot most)
      - within 6 mV, 11 to 41 wrong codes (ff_cold most)
    * - swing
-     - 0.435 V a side or more (fs_lv_hot lowest), ota_back gain 47.3 to
-       54.6 dB
-     - 0.437 V (ff_cold, 1.08 V, 85 C), ota_back 46.4 dB at ss_hot
+     - 0.456 V a side or more (fs_lv_hot lowest), ota_back gain 47.2 to
+       53.1 dB
+     - 0.457 V (ff_cold, 1.08 V, 85 C), ota_back 47.0 dB at ss_hot
    * - startup
-     - within 0.083 mV at the skewed and fast crossings, and 0.021 mV
-       (ss_hv_cold) and 0.06 mV (ss_lv_cold_bcs) once the bench had KLU and
-       rshunt; before that it stopped with "timestep too small" at ibias there
-     - within 0.499 mV at every corner
+     - within 0.049 mV at every crossing; before the bench had KLU and
+       rshunt it stopped with "timestep too small" at ibias at ss_hv_cold
+       and ss_lv_cold_bcs
+     - within 0.488 mV at every corner
 
 The ladder, comparator, flash and start-up benches were run again on the
 circuit of the floating-gate flash (``signoff sim benches/crossed.toml flash
-comparator ladder`` and ``startup`` at the crossings above). The start-up bench
-now runs at every crossing. What the crossings still miss is listed in
+comparator ladder`` and ``startup`` at the crossings above), and the swing and
+start-up benches once more with the 0.3 um input pairs and the start-up
+bench's 1 ns step (``signoff sim benches/crossed.toml startup swing``). The
+start-up bench runs at every crossing. What the crossings still miss is listed in
 ``signoff/pending``: the bootstrap bench's 1 mV above VDD at five crossings, and
 the flash comparator's wrong 1 mV decisions at the two crossings at 1.32 V and
 -40 C.
