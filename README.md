@@ -34,44 +34,51 @@ and the stage-1 layout are not built yet, and their rows stand in `signoff/pendi
 ## Results
 
 Every figure below is on the schematic (transistors with estimated wire loads),
-from the clean-clone `.ci/run` of commit a337643 (`signoff run`, 8 cores, empty
-HOME, 61 min). CI's own `signoff run` of this landing decides. The limits are the
+from the clean-clone `.ci/run` of commit 3e1aaa2 (`signoff run`, 8 cores, empty
+HOME, 56 min, beside two single-thread runs of our own at the lowest
+priority). CI's own `signoff run` of this landing decides. The limits are the
 specification's, and output_cm, cmfb_convergence and switch_stress are the
 project's own rows. Rows that are missed stand in `signoff/pending` with their
 reason.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| settling (stage-1 residue 22 ns into amplification) | at most 0.1 % | 0.0033 % | 0.048 % | 0.0017 % | 0.0065 % | met |
-| startup (output CM 1 us after the ramp) | at most 20 mV | 0.047 mV | 0.311 mV | 0.494 mV | 0.003 mV | met |
-| ota_swing (per side, 1.08 V, at 85 C and -40 C) | at least 0.4 V | 0.438 V, 0.529 V | 0.438 V, 0.532 V | 0.438 V, 0.532 V | 0.437 V, 0.524 V | met |
-| phase_margin (worst differential loop) | at least 55 deg | 88.0 deg | 89.2 deg | 88.8 deg | 87.1 deg | met |
-| cm_phase_margin (worst of the output CM, CMFB and replica-servo loops) | at least 45 deg | 85.6 deg | 85.9 deg | 74.1 deg | 83.2 deg | met |
+| settling (stage-1 residue 22 ns into amplification, in the whole converter) | at most 0.1 % | 0.0118 % | 0.0274 % | 0.0184 % | 0.0100 % | met |
+| startup (output CM 1 us after the ramp) | at most 20 mV | 0.015 mV | 0.199 mV | 0.488 mV | 0.001 mV | met |
+| ota_swing (per side, 1.08 V, at 85 C and -40 C) | at least 0.4 V | 0.458 V, 0.542 V | 0.458 V, 0.547 V | 0.458 V, 0.547 V | 0.457 V, 0.536 V | met |
+| phase_margin (worst differential loop) | at least 55 deg | 88.1 deg | 89.1 deg | 88.8 deg | 87.1 deg | met |
+| cm_phase_margin (worst of the output CM, CMFB and replica-servo loops) | at least 45 deg | 86.6 deg | 87.4 deg | 74.4 deg | 84.0 deg | met |
 | convert (uncalibrated codes, DC inputs) | at most 24 LSB | 6.2 LSB | 8.1 LSB | 5.0 LSB | 5.4 LSB | met |
-| ramp (64 conversions at tt) | at most 24 LSB | 5.3 LSB | | | | met |
-| analog_power (tt) | at most 2.5 mW | 1.882 mW | | | | met |
-| convert_mismatch (3 fixed-seed samples at tt) | at most 24 LSB | no figure (9, 9 and 2 calibration checks failed) | | | | missed |
-| output_cm (worst stage after warm-up) | at most 20 mV | 17.4 mV | 51.0 mV | 57.9 mV | 17.8 mV | missed |
-| cmfb_convergence (left a period after a kick) | at most 0.7 | 0.167 | 0.198 | 0.219 | 0.132 | met |
-| switch_stress (VDD less the largest device voltage) | at least 0 V | -0.054 V | -0.057 V | -0.060 V | -0.049 V | missed |
+| ramp (64 conversions at tt) | at most 24 LSB | 6.3 LSB | | | | met |
+| analog_power (tt) | at most 2.5 mW | 1.888 mW | | | | met |
+| convert_mismatch (3 fixed-seed samples at tt) | at most 24 LSB | no figure (13, 10 and 3 calibration checks failed) | | | | missed |
+| output_cm (worst stage after warm-up) | at most 20 mV | 15.1 mV | 51.0 mV | 64.8 mV | 17.0 mV | missed |
+| cmfb_convergence (left a period after a kick) | at most 0.7 | 0.202 | 0.218 | 0.238 | 0.164 | met |
+| switch_stress (VDD less the largest device voltage) | at least 0 V | -0.052 V | -0.057 V | -0.060 V | -0.048 V | missed |
 | sndr, sfdr, cal_fit, noise, model_agreement and their mismatch rows | see the specification | model not built | | | | pending |
 | logic_bench, logic_reset, cal_time, route, setup_slack, hold_slack | see the specification | logic not built | | | | pending |
 
+The settling row is read in the whole converter with the time step held at
+0.1 ns. The input alternates between +0.392 V and -0.392 V, so each residue
+starts while stage 2 still holds the opposite decision, and the worse of the
+two signs is the figure.
+
 At every corner each calibration check of `convert` passed: the backend read every
 assisted residue within one of its steps. At tt the assisted residues gave gain
-errors of 1.55 % (stage 1), 1.59 % (stage 2) and 1.29 % (stage 3). In the mismatch
-samples the backend read the assisted residues off by a nearly constant 4 to 10 mV
-a sample, the input-referred offsets of the uncalibrated later stages and the
-flash, so those checks failed and no figure was printed. At ss_hot and ss_cold the
-worst output common mode comes in stage 6, three samples after the calibration
-hands over from stage 2 to stage 1 (`doc/notes.rst`).
+errors of 1.56 % (stage 1), 1.58 % (stage 2) and 1.37 % (stage 3). In the mismatch
+samples every normal code stayed within 14.8 LSB, but the backend read the
+assisted residues off by 3.4 to 19.2 mV, the input-referred offsets of the
+uncalibrated later stages and the flash, so those checks failed and no figure was
+printed. At ss_hot and ss_cold the worst output common mode comes in stage 6,
+after the calibration hands over from stage 2 to stage 1 (`doc/notes.rst`).
 
 | Figure | Value | Source |
 |---|---|---|
 | MOS devices in the whole converter | 1,884 (plan: 2,000) | `python3 benches/device_count.py` |
-| CPU time of one conversion at tt | 31.4 s of one core (plan floor: 20 s) | the CI run above, over 52 clocked periods, with KLU and the machine shared by eight runs (27.5 s in a `signoff sim` run) |
-| CI wall time on 8 cores | 61 min, over the 45 min aim | the CI run above |
-| warm-up after a 2 us clock hold | 8 conversions at tt and ff_cold, 7 at ss_hot, 11 at ss_cold | `convert` in the CI run above, counted until every stage's output common mode is within 20 mV of its settled value |
+| CPU time of one conversion at tt | 24.7 s of one core (plan floor: 20 s) | the CI run above, over 52 clocked periods, with KLU and the machine shared by eight CI runs and the two of our own |
+| CPU time of one `settle` run | 26 to 28 minutes of one core a corner | the CI run above, 3.5 us of the whole converter at 0.1 ns steps |
+| CI time on 8 cores | 56 min and 406 CPU-minutes, against the plan's aim of 30 min and its ceilings of 60 min and 300 CPU-minutes | the CI run above, timed by GNU time |
+| warm-up after a 2 us clock hold | 9 conversions at tt and ff_cold, 10 at ss_hot, 11 at ss_cold | `convert` in the CI run above, counted until every stage's output common mode is within 20 mV of its settled value |
 
 Until the model gives the typical alphas, the coefficient registers of the code
 correction reset to zero, so "uncalibrated" here means no correction at all.
