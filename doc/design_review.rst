@@ -295,6 +295,13 @@ case that rests on one of them is marked "not covered in CI".
      - 0.3 um input pairs, and ``settle`` simulates the whole converter at
        0.1 ns.
      - Row ``settling``.
+   * - 56
+     - M
+     - The README named no ramp for the start-up row, which fails at ss_cold
+       after a 10 ns supply ramp, and counted the CMFB loop in
+       cm_phase_margin.
+     - Both now say what they cover.
+     - Rows ``startup`` and ``cm_phase_margin``.
 
 
 Review of the common-mode feedback as built

@@ -44,10 +44,10 @@ reason.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | settling (stage-1 residue 22 ns into amplification, in the whole converter) | at most 0.1 % | 0.0118 % | 0.0274 % | 0.0184 % | 0.0100 % | met |
-| startup (output CM 1 us after the ramp) | at most 20 mV | 0.015 mV | 0.199 mV | 0.488 mV | 0.001 mV | met |
+| startup (stage-1 output CM 1 us after a 1 us supply ramp) | at most 20 mV | 0.015 mV | 0.199 mV | 0.488 mV | 0.001 mV | met |
 | ota_swing (per side, 1.08 V, at 85 C and -40 C) | at least 0.4 V | 0.458 V, 0.542 V | 0.458 V, 0.547 V | 0.458 V, 0.547 V | 0.457 V, 0.536 V | met |
 | phase_margin (worst differential loop) | at least 55 deg | 88.1 deg | 89.1 deg | 88.8 deg | 87.1 deg | met |
-| cm_phase_margin (worst of the output CM, CMFB and replica-servo loops) | at least 45 deg | 86.6 deg | 87.4 deg | 74.4 deg | 84.0 deg | met |
+| cm_phase_margin (worst of the output CM and replica-servo loops) | at least 45 deg | 86.6 deg | 87.4 deg | 74.4 deg | 84.0 deg | met |
 | convert (uncalibrated codes, DC inputs) | at most 24 LSB | 6.2 LSB | 8.1 LSB | 5.0 LSB | 5.4 LSB | met |
 | ramp (64 conversions at tt) | at most 24 LSB | 6.3 LSB | | | | met |
 | analog_power (tt) | at most 2.5 mW | 1.888 mW | | | | met |
@@ -62,6 +62,18 @@ The settling row is read in the whole converter with the time step held at
 0.1 ns. The input alternates between +0.392 V and -0.392 V, so each residue
 starts while stage 2 still holds the opposite decision, and the worse of the
 two signs is the figure.
+
+The startup row holds for the bench's 1 us ramp of supply, references and bias
+current. After a 10 ns supply ramp it fails at ss_cold: vbp sags towards ground
+on its decoupling and recovers only about 1 us later, so 1 us after the ramp
+stage 1's output common mode was 21.0 mV off its settled value and stage 6's
+438 mV (a whole-converter deck of our own outside CI, schematic, with the clock
+amplitude and the 10 uA bias current following the supply and a +0.12 V input).
+
+The cm_phase_margin figure is the worst of each stage's output common-mode loop,
+broken at the outputs, and the replica servo. The `loop` bench also prints each
+stage's CMFB loop broken between cmo and cmc, outside the row; its worst in the
+CI run above was 79.7 deg (stage 2, ss_hot).
 
 At every corner each calibration check of `convert` passed: the backend read every
 assisted residue within one of its steps. At tt the assisted residues gave gain
