@@ -761,7 +761,9 @@ Fix
    within 15.1 mV at tt and 17.0 mV at ff_cold, while ss_hot (51.0 mV) and
    ss_cold (64.8 mV, 57.9 mV before) still miss the project's 20 mV row after
    the hand-over. The input pairs' offset grows by about the square root of
-   two.
+   two. Halving the step to 0.05 ns moved the ss_hot figure from 0.0274 % to
+   0.0273 % (0.0224 % against 0.0223 % for the positive input; ``signoff
+   sim`` at ss_hot, schematic, 76 CPU-minutes against 26).
 
 Start-up bench stopped at ss_cold
 ---------------------------------
