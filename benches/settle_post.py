@@ -51,9 +51,14 @@ def step_figures(time, residue, starts, ends, reads):
     return steps
 
 
+def residue_sign(settled):
+    """Name of a step by the sign of its settled residue, as the figures' keys spell it."""
+    return "positive" if settled > 0 else "negative"
+
+
 def sign_figures(steps):
     """Residues and errors of the positive and negative steps, and the worse error as error_pct."""
-    signs = ["positive" if settled > 0 else "negative" for _, _, settled, _ in steps]
+    signs = [residue_sign(settled) for _, _, settled, _ in steps]
     if sorted(signs) != ["negative", "positive"]:
         raise ValueError("the record needs one stretched phase for each sign of the residue")
     figures = {}
@@ -141,8 +146,7 @@ def settle_figures(time, columns, vdd, devices):
     steps = step_figures(time, residue, starts, ends, reads)
     figures.update(sign_figures(steps))
     for _, _, settled, at in steps:
-        sign = "positive" if settled > 0 else "negative"
-        figures[f"output_cm_{sign}_v"] = measure.sample_at(time, common, at)[0]
+        figures[f"output_cm_{residue_sign(settled)}_v"] = measure.sample_at(time, common, at)[0]
     cmc = columns[f"v({STAGE}.cm)"] - columns["v(xadc.vbp)"]
     figures["cmc_offset_mv"] = 1000 * measure.sample_at(time, cmc, steps[0][3])[0]
 

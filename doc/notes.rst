@@ -782,6 +782,30 @@ Fix
    The bench's maximum step is 1 ns, which passed in the same time as before
    (0.488 mV at ss_cold).
 
+Start-up after a 10 ns supply ramp
+----------------------------------
+
+Failure
+   A whole-converter deck of our own (outside CI, ``signoff sim`` on a
+   private copy of the configuration, schematic), run once at ss_cold with
+   a 10 ns supply ramp, the clock amplitude and the 10 uA bias current
+   following the supply and a +0.12 V input, left stage 1's output common
+   mode 21.0 mV off its settled value 1 us after the ramp, and stage 6's
+   438 mV. The ``startup`` row (20 mV) is read on the bench's 1 us ramp,
+   where it holds at every corner.
+
+Cause
+   vbp, from the replica servo in ``bias``, sags towards ground on its
+   decoupling during the fast ramp and recovers only about 1 us later: it
+   read 0.10 V 0.5 us after the ramp and 0.552 V at 1 us, against 0.535 V
+   settled. The loads of every OTA follow vbp, so the output common modes
+   wait for it.
+
+Fix
+   None adopted. The startup row names its 1 us ramp, and the README gives
+   the 10 ns case beside the table. A faster vbp start (a start-up pull on
+   vbp, or less decoupling on it) was not tried.
+
 Crossed corners
 ---------------
 
